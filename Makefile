@@ -1,0 +1,53 @@
+# beafil build, benches and tests
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist synth bench test check clean
+
+all: netlist seq
+
+include rtl/Makefile.inc
+
+netlist: $(NETLISTS)
+
+# xschem writes the children of a cell too; keep only the cell itself,
+# because every cell is netlisted on its own and listed to signoff.
+# xschem exits 10 after a good netlist, so the netlist itself is checked.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist/tmp.$* $(HOME)/.xschem
+	-xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlist/tmp.$* \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  $< >build/netlist/tmp.$*/log 2>&1
+	tclsh bench/own_subckt.tcl $* build/netlist/tmp.$*/$*.spice >$@
+	@rm -rf build/netlist/tmp.$*
+
+# synthesis report; synth-write regenerates the capacitor table and the
+# netlists typed out from it
+synth:
+	tclsh synth/beafil_synth.tcl
+
+synth-write:
+	tclsh synth/beafil_synth.tcl -write
+	tclsh xschem/gen_fdnr.tcl
+	tclsh spice/gen_ladder.tcl
+
+# the whole circuit at the typical corner, with its figures
+bench: netlist seq
+	signoff sim signoff/beafil.toml response --corner tt
+
+# the project's own tests
+test: netlist seq
+	tclsh tests/run.tcl
+
+# everything CI runs: own tests, then signoff on every configuration
+check: netlist seq
+	tclsh bench/check.tcl
+
+clean:
+	rm -rf build

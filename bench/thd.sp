@@ -1,0 +1,46 @@
+beafil thd: a 1.0 Vpp 4 kHz tone through the whole circuit
+.include $ROOT/spice/beafil.spice
+.include $ROOT/spice/beafil_ladder.spice
+.model beafil_seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/beafil_seq.vvp"]
+
+* SUPPLIES
+vdd vdd 0 PWL(0 0 5u {vdd})
+vddd vddd 0 PWL(0 0 5u {vddd})
+vcm vcm 0 PWL(0 0 5u {vcm})
+vss vss 0 0
+
+* CLOCK AND ENABLE
+* clk high from 1 us in every 2 us period, so precharge releases at 55 us
+vclk clks 0 PULSE(0 {vddd} 1u 2n 2n 998n 2u)
+rclk clks clk 100
+ven ens 0 PWL(0 0 10u 0 10.002u {vddd})
+ren ens en 100
+
+* INPUT
+* 1.0 Vpp at 4 kHz from precharge release, through the source resistance and
+* the 150 kHz prefilter; a cosine start leaves the bleed mode unexcited
+.param t_rel=55u
+bsrc src 0 V = {vcm} + (time > t_rel ? 0.5*cos(2*pi*4e3*(time-t_rel)) : 0)
+rsrc src vin 1k
+cpre vin 0 1.061n
+
+* ADC
+* the ADC tracks vout late in phase 2 of every clock period, where vout has
+* settled, into its 5 pF sampling capacitor
+vtrack track 0 PULSE(0 1 2.5u 2n 2n 446n 2u)
+sadc vout adc track 0 adcsw
+.model adcsw sw vt=0.5 vh=0.1 ron=1k roff=1e12
+cadc adc 0 5p
+
+xdut vin vout vcm clk en ready vdd vddd vss beafil
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* samples at 2.96 us + k 2 us, 250 of them from 1.0 ms; a 20 ns step limit
+* stopped the run on a clock edge with "timestep too small"
+tran 2u 1.49897m 1.00096m 10n
+linearize v(vin) v(adc)
+wrdata thd.txt v(vin) v(adc)
+.endc
+.end
