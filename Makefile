@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist synth bench test check clean
+.PHONY: all netlist synth synth-write predistort bench review test check clean
 
 all: netlist seq
 
@@ -37,9 +37,23 @@ synth-write:
 	tclsh xschem/gen_fdnr.tcl
 	tclsh spice/gen_ladder.tcl
 
+# fit both FDNR arms on transistors at tt, then predistort for what the fit
+# found and type out the netlists again
+predistort: netlist
+	signoff sim signoff/review.toml fdnr_fit --corner tt
+	tclsh bench/fdnr_fit.tcl build/signoff/review.sim.fdnr_fit/spec/fdnr_fit/tt/fdnr_fit.txt -write
+	$(MAKE) synth-write
+	$(MAKE) netlist
+
 # the whole circuit at the typical corner, with its figures
 bench: netlist seq
 	signoff sim signoff/beafil.toml response --corner tt
+
+# the review's whole-circuit cases, too long for CI
+review: netlist seq
+	signoff sim bench/review.toml review_release --corner tt
+	signoff sim bench/review.toml review_supply_a --corner tt
+	signoff sim bench/review.toml review_supply_b --corner tt
 
 # the project's own tests
 test: netlist seq

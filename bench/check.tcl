@@ -14,17 +14,36 @@ if {[catch {exec tclsh tests/run.tcl >@stdout 2>@stderr}]} {
 }
 
 # SIGN-OFF
+# every configuration at once; each log is shown when all have finished
+proc running {pid} {
+    if {[catch {open /proc/$pid/stat} f]} { return 0 }
+    set stat [read $f]
+    close $f
+    expr {[lindex [regexp -inline {\) (\S)} $stat] 1] ne "Z"}
+}
+
 file mkdir build/ci
+set runs {}
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} continue
-    set name [file rootname [file tail $config]]
-    set log build/ci/$name.log
-    catch {exec signoff run $config 2>@1 | tee $log >@stdout}
-    set f [open $log]
-    set lines [split [string trim [read $f]] \n]
+    set log build/ci/[file rootname [file tail $config]].log
+    set pid [exec signoff run $config >& $log &]
+    lappend runs $config $log $pid
+}
+foreach {config log pid} $runs {
+    while {[running $pid]} { after 10000 }
+}
+foreach {config log pid} $runs {
+    if {[catch {open $log} f]} {
+        puts "$config: no log"
+        set ok 0
+        continue
+    }
+    set text [string trim [read $f]]
     close $f
-    set verdict [lindex $lines end]
-    puts "$config: $verdict"
+    puts $text
+    set verdict [lindex [split $text \n] end]
+    puts "$config: $verdict\n"
     if {$verdict ne "SIGNOFF PASS" && $verdict ne "SIGNOFF OPEN"} { set ok 0 }
 }
 

@@ -10,7 +10,8 @@ vcm vcm 0 PWL(0 0 5u {vcm})
 vss vss 0 0
 
 * CLOCK AND ENABLE
-* clk high from 1 us in every 2 us period, so precharge releases at 55 us
+* clk high from 1 us in every 2 us period; the power-on reset releases near
+* 8.4 us, so precharge releases at 57 us
 vclk clks 0 PULSE(0 {vddd} 1u 2n 2n 998n 2u)
 rclk clks clk 100
 ven ens 0 PWL(0 0 10u 0 10.002u {vddd})
@@ -19,7 +20,7 @@ ren ens en 100
 * INPUT
 * 1.0 Vpp at 4 kHz from precharge release, through the source resistance and
 * the 150 kHz prefilter; a cosine start leaves the bleed mode unexcited
-.param t_rel=55u
+.param t_rel=57u
 bsrc src 0 V = {vcm} + (time > t_rel ? 0.5*cos(2*pi*4e3*(time-t_rel)) : 0)
 rsrc src vin 1k
 cpre vin 0 1.061n
@@ -37,9 +38,9 @@ xdut vin vout vcm clk en ready vdd vddd vss beafil
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-* samples at 2.96 us + k 2 us, 250 of them from 1.0 ms; a 20 ns step limit
-* stopped the run on a clock edge with "timestep too small"
-tran 2u 1.49897m 1.00096m 10n
+* samples at 2.96 us + k 2 us, 250 of them from 0.5 ms, 0.44 ms after release
+save v(vin) v(adc) v(ready) i(vdd) i(vddd)
+tran 2u 0.99897m 0.50096m
 linearize v(vin) v(adc)
 wrdata thd.txt v(vin) v(adc)
 .endc

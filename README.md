@@ -1,0 +1,92 @@
+# beafil
+
+beafil is a fifth-order elliptic switched-capacitor low-pass filter for the
+audio ADC input of a microcontroller, on IHP SG13G2 with sg13_hv MOS devices
+and cap_cmim capacitors. It passes up to 20 kHz with 0.25 dB ripple from a
+500 kHz clock, rejects 32 kHz and above by at least 50 dB, carries 1.0 Vpp
+about 1.9 V and drives the ADC's 5 pF sampling capacitor, from a 3.0 to 3.6 V
+supply over -40 to 85 C.
+
+The filter is a Bruton-transformed doubly terminated ladder. The source and
+load resistors become the capacitors Cs and CL with bleeds to vcm, the series
+inductors become floating switched-capacitor resistors, and the two series L-C
+arms become a switched-capacitor resistor in series with a grounded SC FDNR.
+Each FDNR has one buffer and four matched capacitors, and its arm maps
+losslessly. The ladder's capacitors are predistorted for the parasitics of the
+circuit: the synthesis fits the drawn values with the parasitics in the
+two-phase charge equations, and the FDNRs' effective parasitics come from a
+transistor fit of each arm.
+
+```
+           pre                                                      ADC (clk/N,
+vin --[S]-- xin --[Cs || bleed]-- A -CR1- B -CR3- C -CR5- D --[CL || bleed]    late in p2)
+                                          |       |       |                       ^
+                                        FDNR2   FDNR4     +--> beafil_ampout --> vout
+                                     (CR2, hold, K, two stores, beafil_amp each)
+clk, en --> beafil_seq --> beafil_ls x4 --> beafil_clkgen --> p1 p2 --> beafil_phsel --> p1e p1o p2e p2o
+  ready <--'      ^  rstn            force     (run)               beafil_bias --> 5 uA to each amplifier
+                  +------- beafil_pwrgood (vdd power-on reset, vddd low)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Source is the schematic: every block is transistors from xschem, with junction
+areas on every MOS and estimated wire and bottom-plate loads. No block is drawn
+yet. The rows that are not met, and every part not built yet, are listed in
+signoff/pending with their reasons and best figures.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vin | input | analog | 1.0 Vpp about 1.9 V, from a 1 kOhm source with a 150 kHz RC prefilter |
+| vout | output | analog | 0.5 Vpp about vcm, into the ADC's 5 pF sampling capacitor |
+| vcm | input | analog | common-mode reference, 1.9 V, from the ADC's reference |
+| clk | input | vddd | 500 kHz, 1.2 V CMOS |
+| en | input | vddd | low for power-down |
+| ready | output | vddd | high 256 clocks after precharge release |
+| vdd, vddd, vss | supply | | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
+
+The ADC must sample vout at clk/N, at a fixed phase in the second half of the
+clock's low phase, where vout has settled. vout is a 500 kHz staircase, so an
+ADC running from another clock would fold its images into the passband.
+
+## Use
+
+Two commands do everything on a fresh machine with the tools below:
+
+- `make bench` builds the netlists and the sequencer and runs the whole
+  circuit at the typical corner through the response bench, printing its
+  figures.
+- `make check` runs the project's own tests, then `signoff run` on every
+  configuration in signoff/, then prints signoff/pending and the wall time.
+  `.ci/run` installs what is missing and calls it.
+
+Other targets: `make synth` prints the synthesis, `make synth-write` rewrites
+the capacitor table and the netlists typed out from it, `make predistort` fits
+the FDNRs on transistors and predistorts for them, and `make review` runs the
+whole-circuit review cases that are too long for CI.
+
+## Tools
+
+- `signoff`, the project's sign-off command (`signoff help`). It runs the
+  benches at every corner and judges each figure against the specification's
+  limits. Its last line is the verdict, and only SIGNOFF PASS is signed off;
+  SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45 with the IHP SG13G2 models and d_cosim, xschem, Icarus Verilog
+  and tclsh 8.6, with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk).
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| synth/ | charge equations, fit and predistortion; beafil_caps.tcl and beafil_fdnr_measured.tcl are generated |
+| xschem/ | one schematic a leaf cell; the FDNRs and several cells are typed out by the scripts beside them (gen_fdnr.tcl, gen/), which say so in the schematic |
+| spice/ | beafil_ladder.spice (typed out by gen_ladder.tcl) and the top level beafil.spice |
+| rtl/ | beafil_seq, the sequencer |
+| bench/ | benches, their post-processing and the CI driver |
+| tests/ | the project's own tests; tests/cases holds inputs written here |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the design review and notes on design failures |
