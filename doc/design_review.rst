@@ -38,7 +38,8 @@ First review
        plan's two-capacitor FDNR admits no such arm here, so the FDNR has four
        capacitors (doc/notes/fdnr-two-capacitor-arm.md).
      - synthesis arm zeros; review rows fdnr2_zero, fdnr4_zero
-     - synthesis radius 1.00000 for both; transistor fit 0.99991 and 1.00005
+     - synthesis radius 1.00000 for both; transistor fit at tt 1.00001 and
+       0.99998, at ss_cold 1.00048 and 1.00054, at ff_hot 0.99941 and 0.9993
    * - DR-3
      - serious
      - A hold capacitor sampling the FDNR node is a shunt loss; 25 fF costs
@@ -47,8 +48,9 @@ First review
        they match. Their effective values come from a transistor fit and the
        synthesis predistorts for them (doc/notes/fdnr-precision.md).
      - bench fdnr_fit (review rows fdnr*_loss_*), loss term below 0.2%
-     - 0.130%, 0.065%, 0.039% (FDNR2) and 0.071%, 0.035%, 0.021% (FDNR4) at
-       0.5, 1.0 and 1.68 times the edge, before the last refit
+     - tt: 0.029%, 0.015%, 0.009% (FDNR2) and 0.036%, 0.018%, 0.011%
+       (FDNR4) at 0.5, 1.0 and 1.68 times the edge. ss_cold and ff_hot: up
+       to 0.79% and 0.99%, open (the predistortion is fitted at tt only)
    * - DR-4
      - serious
      - Cs held vin - vcm at precharge release and excited the 1.06 ms bleed
@@ -96,7 +98,8 @@ First review
      - A NAND generator with a static clock holds one phase high.
      - beafil_clkgen has a run input that holds both phases low.
      - bench clkgen_stop, review rows clk_stop_* at three corners
-     - p1 and p2 at 0 V, p1b and p2b at vdd, clock stopped high and low
+     - met at tt, ss_cold and ff_hot: p1 and p2 at 0 V, p1b and p2b at vdd,
+       clock stopped high and low
    * - DR-10
      - minor
      - Cd and Cx exceed the largest single cap_cmim.
