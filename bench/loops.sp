@@ -16,6 +16,8 @@ Vcm cm 0 {vcm}
 Vtest test 0 dc 0 ac 1
 
 * FDNR BUFFERS
+* The store that rests in a phase would float at DC, so both stores take their
+* vcm switch in both phases here: one store more load than the circuit has.
 * The hold node x, the buffer's input, is held at vcm (1 kOhm, 1 uF). In phase 2 the
 * bootstrapped capacitors also feed the output back to x; that path is held
 * too, so only the negative loop is measured, with the capacitors as its load.
@@ -27,7 +29,7 @@ Ibias_f2a vdd_f2a ib_f2a {ibias}
 xa_f2a x_f2a inn_f2a out_f2a ib_f2a vdd_f2a 0 beafil_amp
 Lbrk_f2a out_f2a inn_f2a {lbreak}
 Cbrk_f2a inn_f2a test {cbreak}
-xn_f2a cm x_f2a out_f2a vdd_f2a 0 0 vdd_f2a vdd_f2a 0 0 vdd_f2a 0 vdd_f2a 0 vdd_f2a 0 vdd_f2a cm vdd_f2a 0 beafil_fdnr2_sc
+xn_f2a cm x_f2a out_f2a vdd_f2a 0 0 vdd_f2a vdd_f2a 0 vdd_f2a 0 0 vdd_f2a 0 vdd_f2a 0 vdd_f2a cm vdd_f2a 0 beafil_fdnr2_sc
 Rx_f2a x_f2a cm 1k
 Cx_f2a x_f2a cm 1u
 
@@ -38,7 +40,7 @@ Ibias_f2b vdd_f2b ib_f2b {ibias}
 xa_f2b x_f2b inn_f2b out_f2b ib_f2b vdd_f2b 0 beafil_amp
 Lbrk_f2b out_f2b inn_f2b {lbreak}
 Cbrk_f2b inn_f2b test {cbreak}
-xn_f2b cm x_f2b out_f2b 0 vdd_f2b vdd_f2b 0 0 vdd_f2b 0 vdd_f2b 0 vdd_f2b vdd_f2b 0 0 vdd_f2b cm vdd_f2b 0 beafil_fdnr2_sc
+xn_f2b cm x_f2b out_f2b 0 vdd_f2b vdd_f2b 0 0 vdd_f2b vdd_f2b 0 0 vdd_f2b vdd_f2b 0 0 vdd_f2b cm vdd_f2b 0 beafil_fdnr2_sc
 Rx_f2b x_f2b cm 1k
 Cx_f2b x_f2b cm 1u
 
@@ -49,7 +51,7 @@ Ibias_f4a vdd_f4a ib_f4a {ibias}
 xa_f4a x_f4a inn_f4a out_f4a ib_f4a vdd_f4a 0 beafil_amp
 Lbrk_f4a out_f4a inn_f4a {lbreak}
 Cbrk_f4a inn_f4a test {cbreak}
-xn_f4a cm x_f4a out_f4a vdd_f4a 0 0 vdd_f4a vdd_f4a 0 0 vdd_f4a 0 vdd_f4a 0 vdd_f4a 0 vdd_f4a cm vdd_f4a 0 beafil_fdnr4_sc
+xn_f4a cm x_f4a out_f4a vdd_f4a 0 0 vdd_f4a vdd_f4a 0 vdd_f4a 0 0 vdd_f4a 0 vdd_f4a 0 vdd_f4a cm vdd_f4a 0 beafil_fdnr4_sc
 Rx_f4a x_f4a cm 1k
 Cx_f4a x_f4a cm 1u
 
@@ -60,7 +62,7 @@ Ibias_f4b vdd_f4b ib_f4b {ibias}
 xa_f4b x_f4b inn_f4b out_f4b ib_f4b vdd_f4b 0 beafil_amp
 Lbrk_f4b out_f4b inn_f4b {lbreak}
 Cbrk_f4b inn_f4b test {cbreak}
-xn_f4b cm x_f4b out_f4b 0 vdd_f4b vdd_f4b 0 0 vdd_f4b 0 vdd_f4b 0 vdd_f4b vdd_f4b 0 0 vdd_f4b cm vdd_f4b 0 beafil_fdnr4_sc
+xn_f4b cm x_f4b out_f4b 0 vdd_f4b vdd_f4b 0 0 vdd_f4b vdd_f4b 0 0 vdd_f4b vdd_f4b 0 0 vdd_f4b cm vdd_f4b 0 beafil_fdnr4_sc
 Rx_f4b x_f4b cm 1k
 Cx_f4b x_f4b cm 1u
 
@@ -74,9 +76,6 @@ Cbrk_out inn_out test {cbreak}
 XCadc out_out 0 cap_cmim w={side(cadc)} l={side(cadc)} m=1
 Cwadc out_out 0 0.5p ; wire estimate
 
-* the store that rests in a phase has both plates' switches open; a tiny shunt
-* gives its floating top plate an operating point
-.option rshunt=1e12
 
 .control
 set num_threads=1
