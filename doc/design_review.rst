@@ -28,7 +28,8 @@ First review
        nodes in phase 1 and shorted in phase 2. Its plate parasitics then carry
        no charge to ground at DC. All node parasitics enter the equations.
      - synthesis 2 kHz gain; response (main_pass)
-     - synthesis -6.069 dB (designed -6.069 dB); transistors: see README
+     - synthesis -6.069 dB (designed -6.069 dB); the whole-circuit run does not
+       finish within its CI cap yet, so main_pass is not measured
    * - DR-2
      - serious
      - A backward second difference beside an instantaneous arm resistor puts
@@ -59,7 +60,7 @@ First review
        CL start empty. Stimuli start at release with a cosine phase.
      - bench review_release (make review): release at the input's peak with
        the common mode 50 mV high
-     - not run yet
+     - not run yet: the whole-circuit run is too slow so far
    * - DR-5
      - serious
      - Level shifters start in any state while vddd is absent; the sequencer
@@ -92,7 +93,8 @@ First review
      - A buffer gain of 60 dB costs 0.115 dB at 18 kHz.
      - The buffers are designed for at least 70 dB at every corner.
      - loops (gain_fdnr2_db, gain_fdnr4_db, gain_out_db)
-     - 86.7, 86.7 and 87.8 dB
+     - 86.3 dB or more for the FDNR buffers and 87.3 dB or more for the output
+       buffer at tt, ss_cold and ff_hot
    * - DR-9
      - minor
      - A NAND generator with a static clock holds one phase high.

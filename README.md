@@ -30,12 +30,38 @@ clk, en --> beafil_seq --> beafil_ls x4 --> beafil_clkgen --> p1 p2 --> beafil_p
 
 ## Results
 
-RESULTS_TABLE
+Figures at tt, ss_cold and ff_hot; the runs are named below. Source is the
+schematic for every figure (nothing is drawn yet).
 
-Source is the schematic: every block is transistors from xschem, with junction
-areas on every MOS and estimated wire and bottom-plate loads. No block is drawn
-yet. The rows that are not met, and every part not built yet, are listed in
-signoff/pending with their reasons and best figures.
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| main_pass | 2 kHz gain error | at most 0.3 dB | not measured | | | response, does not finish within its cap |
+| main_stop, gain_18k, gain_18k_mismatch, idd | response | | not measured | not measured | not measured | response, as above |
+| thd | THD at 4 kHz, 1.0 Vpp | at most -60 dBc | not measured | not measured | not measured | thd, as above |
+| pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, signoff sim on a5dc7cd |
+| pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, signoff sim on a5dc7cd |
+| pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, signoff sim on a5dc7cd |
+| (DR-8) | buffer DC gain | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, FDNR / output buffer |
+| startup | bias start-up | at most 20 us | 0.98 | 1.00 | 0.95 | bias_start, CI run of eba6d08 |
+| dr | dynamic range estimate | at least 64 dB | 45.0 | 46.1 | 44.2 | noise, CI run of eba6d08 |
+| seq_reset | unknown outputs after reset | 0 | 0 | | | seq_reset, CI run of eba6d08 |
+| model_*, model_agree, seq_bench, seq_flow rows | | | not built | | | |
+
+The synthesis (`make synth`) gives, with the predistortion from the transistor
+fit of both FDNRs: -6.069 dB at 2 kHz and -6.156 dB at 18 kHz (as designed),
+both arm zeros at radius 1.00000 (50.50 and 33.29 kHz), the edge at 19.80 kHz
+and at least 51.34 dB from 32 kHz to 250 kHz. Without the predistortion the same
+drawn values give -7.08 dB at 2 kHz, arm zeros at 0.99497 and 0.99458 and no
+passband edge within 0.25 dB of the design gain. The review's own rows
+(signoff/review.toml, CI run of eba6d08, SIGNOFF OPEN) hold the FDNR fit, the
+clock generator, the phase selector and power-good; doc/design_review.rst has
+their results.
+
+Every block is transistors from xschem, with junction areas on every MOS and
+estimated wire and bottom-plate loads. The whole-circuit runs are far too slow
+for CI so far (doc/notes/whole-circuit-runtime.md), so the main function is not
+yet shown on transistors. The rows that are not met, and every part not built
+yet, are listed in signoff/pending with their reasons and best figures.
 
 ## Ports
 
