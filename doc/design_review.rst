@@ -28,8 +28,8 @@ First review
        nodes in phase 1 and shorted in phase 2. Its plate parasitics then carry
        no charge to ground at DC. All node parasitics enter the equations.
      - synthesis 2 kHz gain; response (main_pass)
-     - synthesis -6.069 dB (designed -6.069 dB); the whole-circuit run does not
-       finish within its CI cap yet, so main_pass is not measured
+     - synthesis -6.069 dB (designed -6.069 dB); whole circuit at tt -5.604 dB,
+       0.465 dB off (main_pass missed, listed)
    * - DR-2
      - serious
      - A backward second difference beside an instantaneous arm resistor puts
@@ -60,7 +60,7 @@ First review
        CL start empty. Stimuli start at release with a cosine phase.
      - bench review_release (make review): release at the input's peak with
        the common mode 50 mV high
-     - not run yet: the whole-circuit run is too slow so far
+     - not run yet: each whole-circuit run takes about 80 minutes
    * - DR-5
      - serious
      - Level shifters start in any state while vddd is absent; the sequencer

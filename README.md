@@ -30,21 +30,26 @@ clk, en --> beafil_seq --> beafil_ls x4 --> beafil_clkgen --> p1 p2 --> beafil_p
 
 ## Results
 
-Figures at tt, ss_cold and ff_hot; the runs are named below. Source is the
-schematic for every figure (nothing is drawn yet).
+Figures at tt, ss_cold and ff_hot, each with the run that made it. The source
+of every figure is the schematic; nothing is drawn yet. "Stopped at 17 us" means
+that the whole-circuit run ended with "timestep too small" where the bias is
+switched on, so the row is not measured at that corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| main_pass | 2 kHz gain error | at most 0.3 dB | not measured | | | response, does not finish within its cap |
-| main_stop, gain_18k, gain_18k_mismatch, idd | response | | not measured | not measured | not measured | response, as above |
-| thd | THD at 4 kHz, 1.0 Vpp | at most -60 dBc | not measured | not measured | not measured | thd, as above |
+| main_pass | 2 kHz gain error | at most 0.3 dB | 0.465 (missed) | | | response, CI run of ebbabd6 |
+| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.231 | stopped at 17 us | stopped at 17 us | response, CI run of ebbabd6 |
+| main_stop | attenuation at 32 kHz | at least 50 dB | 45.9 (missed) | stopped at 17 us | stopped at 17 us | response, CI run of ebbabd6 |
+| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | 3.8 to 14.7, one not finished (missed) | | | response, CI run of ebbabd6 |
+| idd | supply current | at most 400 uA | 194.7 | | | response, CI run of ebbabd6 |
+| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -37.9 (missed) | stopped at 17 us | stopped at 17 us | thd, CI run of ebbabd6 |
 | pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, signoff sim on a5dc7cd |
 | pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, signoff sim on a5dc7cd |
 | pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, signoff sim on a5dc7cd |
-| (DR-8) | buffer DC gain | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, FDNR / output buffer |
-| startup | bias start-up | at most 20 us | 0.98 | 1.00 | 0.95 | bias_start, CI run of eba6d08 |
-| dr | dynamic range estimate | at least 64 dB | 45.0 | 46.1 | 44.2 | noise, CI run of eba6d08 |
-| seq_reset | unknown outputs after reset | 0 | 0 | | | seq_reset, CI run of eba6d08 |
+| (DR-8) | buffer DC gain, FDNR / output | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, signoff sim on a5dc7cd |
+| startup | bias start-up | at most 20 us | 0.98 | 1.00 | 0.95 | bias_start, CI run of ebbabd6 |
+| dr | dynamic range estimate | at least 64 dB | 45.0 (missed) | 46.1 | 44.2 | noise, CI run of ebbabd6 |
+| seq_reset | unknown outputs after reset | 0 | 0 | | | seq_reset, CI run of ebbabd6 |
 | model_*, model_agree, seq_bench, seq_flow rows | | | not built | | | |
 
 The synthesis (`make synth`) gives, with the predistortion from the transistor
@@ -58,9 +63,9 @@ clock generator, the phase selector and power-good; doc/design_review.rst has
 their results.
 
 Every block is transistors from xschem, with junction areas on every MOS and
-estimated wire and bottom-plate loads. The whole-circuit runs are far too slow
-for CI so far (doc/notes/whole-circuit-runtime.md), so the main function is not
-yet shown on transistors. The rows that are not met, and every part not built
+estimated wire and bottom-plate loads. The whole circuit filters on transistors
+at tt, but its 2 kHz gain is 0.47 dB high and its stopband 4 dB short, and each
+whole-circuit run takes about 80 minutes (doc/notes/whole-circuit-runtime.md). The rows that are not met, and every part not built
 yet, are listed in signoff/pending with their reasons and best figures.
 
 ## Ports

@@ -18,3 +18,8 @@ below 0.3 fF and the zero radii 0.99991 and 1.00005.
 
 The fit is made at tt. The other corners are checked by the review rows on the
 same bench.
+
+The whole circuit at tt, with its own clock generator, phase selector and bias,
+still measured -5.60 dB at 2 kHz (0.47 dB high) and 45.9 dB at 32 kHz. The arm
+fit is made with bench phases and a bench bias current; the next pass must fit
+the arms inside the whole circuit, or with its real phases and bias.
