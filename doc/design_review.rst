@@ -132,3 +132,9 @@ Second review
        ports table says so, and the response and thd benches sample vout into
        a switched 5 pF load at that instant.
      - benches response and thd
+   * - The binding rows are judged on the schematic only, so a stray on the
+       drawn FDNR could pass unseen.
+     - Not built yet: once beafil_fdnr2 is drawn, its extracted netlist goes
+       into the response, thd, agree and loops benches at every corner, and
+       the blocks that stay schematic are labelled. Listed in signoff/pending.
+     - not built yet
