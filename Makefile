@@ -47,7 +47,7 @@ predistort: netlist
 
 # the whole circuit at the typical corner, with its figures
 bench: netlist seq
-	signoff sim signoff/beafil.toml response --corner tt
+	signoff sim signoff/beafil.toml response --corner tt --samples 0
 
 # the review's whole-circuit cases, too long for CI
 review: netlist seq
