@@ -14,7 +14,10 @@ if {[catch {exec tclsh tests/run.tcl >@stdout 2>@stderr}]} {
 }
 
 # SIGN-OFF
-# every configuration at once; each log is shown when all have finished
+# every configuration at once, each with its own share of the cores so that
+# no run waits behind another's simulations: the whole-circuit runs of
+# beafil.toml take most; each log is shown when all have finished
+set cores [dict create signoff/beafil.toml 6 signoff/review.toml 2]
 proc running {pid} {
     if {[catch {open /proc/$pid/stat} f]} { return 0 }
     set stat [read $f]
@@ -27,7 +30,12 @@ set runs {}
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} continue
     set log build/ci/[file rootname [file tail $config]].log
-    set pid [exec signoff run $config >& $log &]
+    if {![dict exists $cores $config]} {
+        puts "$config: no share of the cores is set in bench/check.tcl"
+        set ok 0
+        continue
+    }
+    set pid [exec signoff run -j [dict get $cores $config] $config >& $log &]
     lappend runs $config $log $pid
 }
 foreach {config log pid} $runs {

@@ -1,41 +1,35 @@
 beafil fdnr_fit: the recursion of FDNR2 and FDNR4 fitted from a transistor run
 * Each arm's ladder node is driven by three tones through 100 Ohm; the phases
-* come from bench sources with 2 ns edges. Node and hold voltages are read at
-* the end of every phase 1, the charge drawn by each arm over every period.
-vdd vdd 0 {vdd}
+* and the bias come from the product's own cells, as in the whole circuit, so
+* that the fit holds their edges, skews and currents. Node and hold voltages
+* are read at the end of every phase 1, the charge drawn by each arm over
+* every period.
+* SUPPLIES
+* ramped from zero as in the whole circuit, so the clock generator and the
+* phase selector start from a defined state
+vdd vdd 0 PWL(0 0 5u {vdd})
+vddd vddd 0 PWL(0 0 5u {vddd})
+vcm vcm 0 PWL(0 0 5u {vcm})
 vss vss 0 0
-vcm vcm 0 {vcm}
-i2 vdd ib2 5u
-i4 vdd ib4 5u
+
+* BIAS
+* the product's bias cell, enabled from power-up: en follows vdd, so no sharp
+* enable edge arrives while the clock chain starts
+xb vdd vss ib2 ib4 ibo vdd vss beafil_bias
+rbo ibo vss 100k ; stands in for the output buffer's bias input
 
 * PHASES
-.param tr=2n pw=0.976u
-vp1 p1s 0 PULSE(0 {vdd} 20n {tr} {tr} {pw} 2u)
-vp1b p1bs 0 PULSE({vdd} 0 20n {tr} {tr} {pw} 2u)
-vp2 p2s 0 PULSE(0 {vdd} 1.02u {tr} {tr} {pw} 2u)
-vp2b p2bs 0 PULSE({vdd} 0 1.02u {tr} {tr} {pw} 2u)
-vp1e p1es 0 PULSE(0 {vdd} 20n {tr} {tr} {pw} 4u)
-vp1eb p1ebs 0 PULSE({vdd} 0 20n {tr} {tr} {pw} 4u)
-vp1o p1os 0 PULSE(0 {vdd} 2.02u {tr} {tr} {pw} 4u)
-vp1ob p1obs 0 PULSE({vdd} 0 2.02u {tr} {tr} {pw} 4u)
-vp2e p2es 0 PULSE(0 {vdd} 1.02u {tr} {tr} {pw} 4u)
-vp2eb p2ebs 0 PULSE({vdd} 0 1.02u {tr} {tr} {pw} 4u)
-vp2o p2os 0 PULSE(0 {vdd} 3.02u {tr} {tr} {pw} 4u)
-vp2ob p2obs 0 PULSE({vdd} 0 3.02u {tr} {tr} {pw} 4u)
+* the product's level shifter, clock generator and phase selector, as in the
+* whole circuit; clk rises at the start of every 2 us period from 6 us, so
+* phase 1 ends about 30 ns after 1 us into each period
+vclk clks 0 PULSE(0 {vddd} 6u 2n 2n 998n 2u)
+rclk clks clk 100
+xlclk clk vss clkh clkhb vddd vdd vss beafil_ls
+cwclkh clkh vss 20f ; the wire estimate of the top level
+xck clkh vdd p1 p1b p2 p2b vdd vss beafil_clkgen
+xps p1 p1b p2 p2b p1e p1eb p1o p1ob p2e p2eb p2o p2ob vdd vss beafil_phsel
 vpre pres 0 PWL(0 {vdd} 39.9u {vdd} 39.902u 0)
 vpreb prebs 0 PWL(0 0 39.9u 0 39.902u {vdd})
-rp1 p1s p1 100
-rp1b p1bs p1b 100
-rp2 p2s p2 100
-rp2b p2bs p2b 100
-rp1e p1es p1e 100
-rp1eb p1ebs p1eb 100
-rp1o p1os p1o 100
-rp1ob p1obs p1ob 100
-rp2e p2es p2e 100
-rp2eb p2ebs p2eb 100
-rp2o p2os p2o 100
-rp2ob p2obs p2ob 100
 rpre pres pre 100
 rpreb prebs preb 100
 
@@ -60,8 +54,7 @@ tran 10n 700u 0 10n
 let q2 = integ(i(vm2))
 let q4 = integ(i(vm4))
 linearize v(n2) v(x2.x) q2 v(n4) v(x4.x) q4
-* the end of phase 1 is 0.996 us into every 2 us period
-let tl = length(time)
+* bench/fdnr_fit.tcl reads each period at 0.99 us, late in phase 1
 wrdata fdnr_fit.txt v(n2) v(x2.x) q2 v(n4) v(x4.x) q4
 .endc
 .end

@@ -19,28 +19,6 @@ if {[llength $args] > 0} {
     exit 1
 }
 
-# least squares: rows of regressors, targets; returns the coefficients
-proc lsq {rows y} {
-    set n [llength [lindex $rows 0]]
-    set m {}
-    set g {}
-    for {set i 0} {$i < $n} {incr i} {
-        set row {}
-        for {set j 0} {$j < $n} {incr j} {
-            set s 0.0
-            foreach r $rows { set s [expr {$s + [lindex $r $i]*[lindex $r $j]}] }
-            lappend row [list $s 0.0]
-        }
-        lappend m $row
-        set s 0.0
-        foreach r $rows v $y { set s [expr {$s + [lindex $r $i]*$v}] }
-        lappend g [list $s 0.0]
-    }
-    set out {}
-    foreach c [sc::csolve $m $g] { lappend out [lindex $c 0] }
-    return $out
-}
-
 if {[catch {
     lassign [fourier::read_wrdata $path 6] t cols
     set dt [fourier::step $t]
@@ -74,9 +52,9 @@ foreach k {2 4} base {0 3} {
         lappend qrows [list [expr {[lindex $b $n] - [lindex $x $n]}] 1.0]
         lappend qy [expr {[lindex $q $n] - [lindex $q [expr {$n - 1}]]}]
     }
-    lassign [lsq $rows $y] r1 r2 rb r0
+    lassign [fourier::lsq $rows $y] r1 r2 rb r0
     # at DC the arm passes only a constant, so one coefficient takes B - X
-    lassign [lsq $qrows $qy] g q0
+    lassign [fourier::lsq $qrows $qy] g q0
     set gx $g
     # charge scale: the arm delivers into x what it took from the node
     set a0 [expr {$g/$rb}]

@@ -1,4 +1,5 @@
-# Single-bin Fourier coefficients of uniformly sampled records
+# Single-bin Fourier coefficients of uniformly sampled records, and the removal
+# of a slow drift before them
 
 namespace eval fourier {}
 
@@ -45,6 +46,106 @@ proc fourier::step {t} {
         if {abs($d - $dt) > 1e-6*$dt} { error "samples are not uniform at index $i" }
     }
     return $dt
+}
+
+# Solve the square system m x = b by Gaussian elimination with partial
+# pivoting; m is a list of rows. A pivot below 1e-12 of the largest entry is
+# an error, not a guess.
+proc fourier::solve {m b} {
+    set n [llength $b]
+    set big 0.0
+    foreach row $m { foreach v $row { set big [expr {max($big, abs($v))}] } }
+    if {$big == 0} { error "singular system" }
+    for {set i 0} {$i < $n} {incr i} {
+        set p $i
+        for {set r [expr {$i + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $m $r $i]) > abs([lindex $m $p $i])} { set p $r }
+        }
+        if {abs([lindex $m $p $i]) < 1e-12*$big} { error "singular system" }
+        if {$p != $i} {
+            set t [lindex $m $i]; lset m $i [lindex $m $p]; lset m $p $t
+            set t [lindex $b $i]; lset b $i [lindex $b $p]; lset b $p $t
+        }
+        set piv [lindex $m $i $i]
+        for {set r [expr {$i + 1}]} {$r < $n} {incr r} {
+            set f [expr {[lindex $m $r $i]/$piv}]
+            if {$f == 0} continue
+            for {set c $i} {$c < $n} {incr c} {
+                lset m $r $c [expr {[lindex $m $r $c] - $f*[lindex $m $i $c]}]
+            }
+            lset b $r [expr {[lindex $b $r] - $f*[lindex $b $i]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set s [lindex $b $i]
+        for {set c [expr {$i + 1}]} {$c < $n} {incr c} {
+            set s [expr {$s - [lindex $m $i $c]*[lindex $x $c]}]
+        }
+        lset x $i [expr {$s/[lindex $m $i $i]}]
+    }
+    return $x
+}
+
+# Least squares: the coefficients c that minimise |rows c - y|, rows being
+# one list of regressors a sample, through the normal equations
+proc fourier::lsq {rows y} {
+    set m [llength [lindex $rows 0]]
+    set ata {}
+    set aty {}
+    for {set i 0} {$i < $m} {incr i} {
+        set arow {}
+        for {set j 0} {$j < $m} {incr j} {
+            set s 0.0
+            foreach r $rows { set s [expr {$s + [lindex $r $i]*[lindex $r $j]}] }
+            lappend arow $s
+        }
+        lappend ata $arow
+        set s 0.0
+        foreach r $rows v $y { set s [expr {$s + [lindex $r $i]*$v}] }
+        lappend aty $s
+    }
+    solve $ata $aty
+}
+
+# The record less a slow drift. The record is fitted by least squares with a
+# constant, the powers 1 to order of time (scaled to -1..1 over the record)
+# and a cosine and a sine at each of freqs; the fitted powers are subtracted,
+# and the constant (the level at the middle of the record) and the tones stay.
+# A record whose DC has not settled leaks its drift into every bin of a plain
+# transform; because the tones are in the fit, the drift cannot take their
+# share. Returns {record drift}, where drift is the fitted polynomial's end
+# value less its start value.
+proc fourier::detrend {x dt freqs {order 2}} {
+    set n [llength $x]
+    set pi 3.14159265358979323846
+    set rows {}
+    for {set k 0} {$k < $n} {incr k} {
+        set u [expr {2.0*$k/($n - 1) - 1.0}]
+        set row [list 1.0]
+        for {set p 1} {$p <= $order} {incr p} { lappend row [expr {$u**$p}] }
+        foreach f $freqs {
+            set w [expr {2*$pi*$f*$k*$dt}]
+            lappend row [expr {cos($w)}] [expr {sin($w)}]
+        }
+        lappend rows $row
+    }
+    set m [llength [lindex $rows 0]]
+    if {$n <= $m} { error "record of $n samples is too short for $m terms" }
+    set c [lsq $rows $x]
+    set out {}
+    foreach r $rows v $x {
+        set d 0.0
+        for {set p 1} {$p <= $order} {incr p} {
+            set d [expr {$d + [lindex $c $p]*[lindex $r $p]}]
+        }
+        lappend out [expr {$v - $d}]
+    }
+    set drift 0.0
+    for {set p 1} {$p <= $order} {incr p} {
+        set drift [expr {$drift + [lindex $c $p]*(1.0 - (-1.0)**$p)}]
+    }
+    list $out $drift
 }
 
 # Complex amplitude {re im} of the component at f; the record must hold a whole

@@ -19,6 +19,10 @@ if {[catch {
     lassign [fourier::read_wrdata $path 2] t cols
     lassign $cols vin vout
     set dt [fourier::step $t]
+    # the record starts 0.44 ms after precharge release, while the DC still
+    # settles with the bleeds' 1.06 ms mode; that drift is taken out first
+    lassign [fourier::detrend $vin $dt {2e3 18e3 32e3}] vin drift_in
+    lassign [fourier::detrend $vout $dt {2e3 18e3 32e3}] vout drift_out
     foreach f {2e3 18e3 32e3} {
         set g($f) [expr {20*log10([fourier::amplitude $vout $dt $f]/[fourier::amplitude $vin $dt $f])}]
     }
@@ -35,3 +39,4 @@ puts [format "gain_32k_db = %.4f" $g(32e3)]
 puts [format "pass_2k_err_db = %.4f" [expr {abs($g(2e3) - $design2)}]]
 puts [format "gain_18k_err_db = %.4f" [expr {abs($g(18e3) - $design18)}]]
 puts [format "stop_32k_db = %.3f" [expr {$g(2e3) - $g(32e3)}]]
+puts [format "drift_out_mv = %.3f" [expr {1e3*$drift_out}]]

@@ -33,7 +33,10 @@ cadc adc 0 5p
 
 xdut vin vout vcm clk en ready vdd vddd vss beafil
 
-.option method=gear reltol=1e-4
+* the d_cosim device makes XSPICE lower the truncation tolerance to 1;
+* xtrtol=7 restores ngspice's own default (150 us of the whole circuit at tt
+* agreed within 0.1 mV at vout and ran 1.7 times faster)
+.option method=gear reltol=1e-4 xtrtol=7
 .control
 set num_threads=1
 * samples at 2.96 us + k 2 us, 250 of them from 1.0 ms; a 20 ns step limit

@@ -22,6 +22,16 @@ Xlclk clk force clkh clkhb vddd vdd vss beafil_ls
 Xlrun run force runh runhb vddd vdd vss beafil_ls
 Xlpre pre_n force pre_nh preh vddd vdd vss beafil_ls
 Xlbias bias_en force ben benb vddd vdd vss beafil_ls
+* wire estimates: each used output runs about 150 um of Metal2 (0.13 fF/um)
+* to the block it drives; an output that drives nothing has its stub
+Cw_clkh clkh vss 20f
+Cw_clkhb clkhb vss 5f
+Cw_runh runh vss 20f
+Cw_runhb runhb vss 5f
+Cw_pre_nh pre_nh vss 20f
+Cw_preh preh vss 20f
+Cw_ben ben vss 20f
+Cw_benb benb vss 20f
 
 * CLOCKS
 Xck clkh runh p1 p1b p2 p2b vdd vss beafil_clkgen

@@ -6,14 +6,14 @@ set beafil_caps {
     CR1  {value 4.9720e-13 units 0 trim_w 18.206 trim_l 18.206}
     CR3  {value 3.7609e-13 units 0 trim_w 15.834 trim_l 15.834}
     CR5  {value 8.8202e-13 units 1 trim_w 13.634 trim_l 13.634}
-    CR2  {value 5.4187e-12 units 8 trim_w 19.885 trim_l 19.885}
-    Ch2  {value 1.3815e-11 units 22 trim_w 19.063 trim_l 19.063}
-    Ck2  {value 1.3968e-11 units 23 trim_w 7.940 trim_l 7.940}
-    Cs2  {value 1.3956e-11 units 23 trim_w 7.409 trim_l 7.409}
-    CR4  {value 2.0035e-12 units 3 trim_w 11.371 trim_l 11.371}
-    Ch4  {value 1.1532e-11 units 19 trim_w 6.904 trim_l 6.904}
-    Ck4  {value 1.1671e-11 units 19 trim_w 11.840 trim_l 11.840}
-    Cs4  {value 1.1659e-11 units 19 trim_w 11.500 trim_l 11.500}
+    CR2  {value 5.4129e-12 units 8 trim_w 19.787 trim_l 19.787}
+    Ch2  {value 1.3807e-11 units 22 trim_w 18.907 trim_l 18.907}
+    Ck2  {value 1.3944e-11 units 23 trim_w 6.845 trim_l 6.845}
+    Cs2  {value 1.3930e-11 units 23 trim_w 6.155 trim_l 6.155}
+    CR4  {value 1.9991e-12 units 3 trim_w 11.241 trim_l 11.241}
+    Ch4  {value 1.1504e-11 units 19 trim_w 5.352 trim_l 5.352}
+    Ck4  {value 1.1642e-11 units 19 trim_w 10.982 trim_l 10.982}
+    Cs4  {value 1.1628e-11 units 19 trim_w 10.573 trim_l 10.573}
     Cbs  {value 4.6977e-15 units 0 trim_w 1.770 trim_l 1.770}
     CbL  {value 2.3520e-15 units 0 trim_w 1.252 trim_l 1.252}
 }

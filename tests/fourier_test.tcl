@@ -37,6 +37,37 @@ check sign_flip_seen {abs(atan2($im, $re) - 0.4) > 3.0}
 near thd_h2_larger [fourier::thd_dbc [record 0.25 0 0.01 0.001] $dt 4e3] [expr {10*log10(1e-4 + 1e-6)}] 1e-6
 near thd_h3_larger [fourier::thd_dbc [record 0.25 0 0.001 0.01] $dt 4e3] [expr {10*log10(1e-6 + 1e-4)}] 1e-6
 
+# DRIFT
+# the same tone on a ramp and a bow: a plain transform leaks them into the
+# tone's bin, the detrended record gives the tone back, and a record without
+# drift comes back unchanged
+proc drifting {x slope bow} {
+    set n [llength $x]
+    set out {}
+    set k 0
+    foreach v $x {
+        set u [expr {2.0*$k/($n - 1) - 1.0}]
+        lappend out [expr {$v + $slope*$u + $bow*$u*$u}]
+        incr k
+    }
+    return $out
+}
+set tones {4e3 8e3 12e3}
+set xd [drifting $x 0.01 0.004]
+check drift_leaks_plain {abs([fourier::amplitude $xd $dt 4e3] - 0.25) > 1e-3}
+lassign [fourier::detrend $xd $dt $tones] xc drift
+near detrended_amplitude [fourier::amplitude $xc $dt 4e3] 0.25 1e-9
+near detrended_thd [fourier::thd_dbc $xc $dt 4e3] [expr {10*log10(1e-4 + 1e-5)}] 1e-6
+near detrended_dc_at_middle [fourier::amplitude $xc $dt 0.0] 1.9 1e-9
+near drift_end_to_end $drift 0.02 1e-9
+lassign [fourier::detrend $x $dt $tones] xs drift0
+set worst 0.0
+foreach a $x b $xs { set worst [expr {max($worst, abs($a - $b))}] }
+near no_drift_unchanged $worst 0.0 1e-9
+near no_drift_zero $drift0 0.0 1e-9
+fails detrend_singular { fourier::detrend $x $dt {0.0} }
+fails detrend_short { fourier::detrend [lrange $x 0 5] $dt $tones }
+
 # BAD RECORDS
 fails leaking_frequency { fourier::bin $x $dt 4.1e3 }
 fails uneven_time { fourier::step {0 1e-6 2.5e-6 3e-6} }

@@ -20,6 +20,13 @@ The fit is made at tt. The other corners are checked by the review rows on the
 same bench.
 
 The whole circuit at tt, with its own clock generator, phase selector and bias,
-still measured -5.60 dB at 2 kHz (0.47 dB high) and 45.9 dB at 32 kHz. The arm
-fit is made with bench phases and a bench bias current; the next pass must fit
-the arms inside the whole circuit, or with its real phases and bias.
+then measured -5.60 dB at 2 kHz (0.47 dB high) and 45.9 dB at 32 kHz. Most of
+that was the measurement (doc/notes/response-drift.md), but the arm fit was
+also made with bench phases. Fitted again with the product's level shifter,
+clock generator, phase selector and bias in the fit bench, the same
+capacitors showed a loss term of 1.08% (FDNR2) and 0.24% (FDNR4) at half the
+edge instead of 0.03%: the real phases' edges and skews move the switch
+charge. The fit bench now always uses the real clock chain, and one
+predistortion pass from it gave, on the whole circuit at tt (response bench,
+xtrtol=7, drift taken out), -6.304 dB at 2 kHz (0.235 dB from the design,
+met), an 18 kHz error of 0.257 dB and 52.1 dB at 32 kHz.
