@@ -28,8 +28,9 @@ First review
        nodes in phase 1 and shorted in phase 2. Its plate parasitics then carry
        no charge to ground at DC. All node parasitics enter the equations.
      - synthesis 2 kHz gain; response (main_pass)
-     - synthesis -6.069 dB (designed -6.069 dB); whole circuit at tt -5.604 dB,
-       0.465 dB off (main_pass missed, listed)
+     - synthesis -6.069 dB (designed -6.069 dB); whole circuit at tt
+       -6.304 dB, 0.235 dB off (main_pass met, CI run of 2a4f253, with the
+       record's DC drift taken out)
    * - DR-2
      - serious
      - A backward second difference beside an instantaneous arm resistor puts
@@ -39,19 +40,23 @@ First review
        plan's two-capacitor FDNR admits no such arm here, so the FDNR has four
        capacitors (doc/notes/fdnr-two-capacitor-arm.md).
      - synthesis arm zeros; review rows fdnr2_zero, fdnr4_zero
-     - synthesis radius 1.00000 for both; transistor fit at tt 1.00001 and
-       0.99998, at ss_cold 1.00048 and 1.00054, at ff_hot 0.99941 and 0.9993
+     - synthesis radius 1.00000 for both; transistor fit with the
+       product's clock chain (CI run of 2a4f253): 1.00012 and 1.00001 at tt,
+       1.00031 and 1.00044 at ss_cold, 0.99985 and 0.99962 at ff_hot
    * - DR-3
      - serious
      - A hold capacitor sampling the FDNR node is a shunt loss; 25 fF costs
        0.13 dB at 18 kHz.
      - The hold and the stores are inside the FDNR's own recursion, exact when
-       they match. Their effective values come from a transistor fit and the
-       synthesis predistorts for them (doc/notes/fdnr-precision.md).
+       they match. Their effective values come from a transistor fit, with the
+       product's clock chain and bias, and the synthesis predistorts for them
+       (doc/notes/fdnr-precision.md).
      - bench fdnr_fit (review rows fdnr*_loss_*), loss term below 0.2%
-     - tt: 0.029%, 0.015%, 0.009% (FDNR2) and 0.036%, 0.018%, 0.011%
-       (FDNR4) at 0.5, 1.0 and 1.68 times the edge. ss_cold and ff_hot: up
-       to 0.79% and 0.99%, open (the predistortion is fitted at tt only)
+     - CI run of 2a4f253, at 0.5, 1.0 and 1.68 times the edge: tt 0.209%,
+       0.104%, 0.062% (FDNR2) and 0.015%, 0.007%, 0.004% (FDNR4); ss_cold
+       0.490%, 0.245%, 0.146% and 0.593%, 0.297%, 0.177%; ff_hot 0.235%,
+       0.117%, 0.070% and 0.596%, 0.298%, 0.178%. Met at 1.68 times the edge
+       everywhere; the other rows are open
    * - DR-4
      - serious
      - Cs held vin - vcm at precharge release and excited the 1.06 ms bleed
@@ -60,7 +65,8 @@ First review
        CL start empty. Stimuli start at release with a cosine phase.
      - bench review_release (make review): release at the input's peak with
        the common mode 50 mV high
-     - not run yet: each whole-circuit run takes about 80 minutes
+     - not measured: the run at tt was stopped by its 60-minute limit
+       before the end (whole-circuit runtime, doc/notes/whole-circuit-runtime.md)
    * - DR-5
      - serious
      - Level shifters start in any state while vddd is absent; the sequencer

@@ -31,42 +31,49 @@ clk, en --> beafil_seq --> beafil_ls x4 --> beafil_clkgen --> p1 p2 --> beafil_p
 ## Results
 
 Figures at tt, ss_cold and ff_hot, each with the run that made it. The source
-of every figure is the schematic; nothing is drawn yet. "Stopped at 17 us" means
-that the whole-circuit run ended with "timestep too small" where the bias is
-switched on, so the row is not measured at that corner.
+of every figure is the schematic; nothing is drawn yet. "Stops" means that the
+whole-circuit run ended with "timestep too small" (doc/notes/level-shifter-wire-load.md),
+so the row is not measured at that corner; "not finished in 60 min" means
+that the run reached the cap that keeps CI within its two hours, with the
+same result. The whole-circuit figures are read after the record's DC drift
+is taken out (doc/notes/response-drift.md).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| main_pass | 2 kHz gain error | at most 0.3 dB | 0.465 (missed) | | | response, CI run of ebbabd6 |
-| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.231 | stopped at 17 us | stopped at 17 us | response, CI run of ebbabd6 |
-| main_stop | attenuation at 32 kHz | at least 50 dB | 45.9 (missed) | stopped at 17 us | stopped at 17 us | response, CI run of ebbabd6 |
-| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | 3.8 to 14.7, one not finished (missed) | | | response, CI run of ebbabd6 |
-| idd | supply current | at most 400 uA | 194.7 | | | response, CI run of ebbabd6 |
-| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -37.9 (missed) | stopped at 17 us | stopped at 17 us | thd, CI run of ebbabd6 |
-| pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, signoff sim on a5dc7cd |
-| pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, signoff sim on a5dc7cd |
-| pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, signoff sim on a5dc7cd |
-| (DR-8) | buffer DC gain, FDNR / output | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, signoff sim on a5dc7cd |
-| startup | bias start-up | at most 20 us | 0.98 | 1.00 | 0.95 | bias_start, CI run of ebbabd6 |
-| dr | dynamic range estimate | at least 64 dB | 45.0 (missed) | 46.1 | 44.2 | noise, CI run of ebbabd6 |
-| seq_reset | unknown outputs after reset | 0 | 0 | | | seq_reset, CI run of ebbabd6 |
-| model_*, model_agree, seq_bench, seq_flow rows | | | not built | | | |
+| main_pass | 2 kHz gain error | at most 0.3 dB | 0.235 (met; -6.304 dB) |  |  | response, CI run of 2a4f253 |
+| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | not finished in 60 min | stops at 17 us | response, CI run of 2a4f253 |
+| main_stop | attenuation at 32 kHz | at least 50 dB | 52.1 | not finished in 60 min | stops at 17 us | response, CI run of 2a4f253 |
+| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | all 5 samples stop at 8.3 us (missed) |  |  | response, CI run of 2a4f253 |
+| idd | supply current | at most 400 uA | 194.7 |  |  | response, CI run of 2a4f253 |
+| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -49.6 (missed) | not finished in 60 min | stops at 17 us | thd, CI run of 2a4f253 |
+| pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of 2a4f253 |
+| pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of 2a4f253 |
+| pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of 2a4f253 |
+| (DR-8) | buffer DC gain, FDNR / output | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, CI run of 2a4f253 |
+| startup | bias start-up | at most 20 us | 0.98 | 1.00 | 0.95 | bias_start, CI run of 2a4f253 |
+| dr | dynamic range estimate | at least 64 dB | 44.6 (missed) | 45.7 | 43.8 | noise, CI run of 2a4f253 |
+| seq_reset | unknown outputs after reset | 0 | 0 |  |  | seq_reset, CI run of 2a4f253 |
+| model_*, model_agree, seq_bench, seq_flow rows |  |  | not built |  |  |  |
 
 The synthesis (`make synth`) gives, with the predistortion from the transistor
-fit of both FDNRs: -6.069 dB at 2 kHz and -6.156 dB at 18 kHz (as designed),
-both arm zeros at radius 1.00000 (50.50 and 33.29 kHz), the edge at 19.80 kHz
-and at least 51.34 dB from 32 kHz to 250 kHz. Without the predistortion the same
-drawn values give -7.08 dB at 2 kHz, arm zeros at 0.99497 and 0.99458 and no
-passband edge within 0.25 dB of the design gain. The review's own rows
-(signoff/review.toml, CI run of eba6d08, SIGNOFF OPEN) hold the FDNR fit, the
-clock generator, the phase selector and power-good; doc/design_review.rst has
-their results.
+fit of both FDNRs with the product's clock chain: -6.069 dB at 2 kHz and
+-6.156 dB at 18 kHz (as designed), both arm zeros at radius 1.00000 (50.50 and
+33.29 kHz), the edge at 19.80 kHz and at least 51.34 dB from 32 kHz to
+250 kHz. Without the predistortion the same drawn values give -7.108 dB at
+2 kHz, arm zeros at 0.99557 and 0.99468 and no passband edge within 0.25 dB of
+the design gain. The review's own rows (signoff/review.toml, CI run of 2a4f253) hold the FDNR
+fit, the clock generator, the phase selector and power-good;
+doc/design_review.rst has their results.
 
 Every block is transistors from xschem, with junction areas on every MOS and
-estimated wire and bottom-plate loads. The whole circuit filters on transistors
-at tt, but its 2 kHz gain is 0.47 dB high and its stopband 4 dB short, and each
-whole-circuit run takes about 80 minutes (doc/notes/whole-circuit-runtime.md). The rows that are not met, and every part not built
-yet, are listed in signoff/pending with their reasons and best figures.
+estimated wire and bottom-plate loads. The whole circuit filters on
+transistors at tt with its 2 kHz gain within the limit. Open: the
+whole-circuit runs stop at ff_hot and in the mismatch samples, THD is 10 dB
+short, the FDNRs' hold-node noise holds the dynamic range near 45 dB, and a
+whole-circuit run takes about 50 minutes at tt and over 60 at ss_cold in CI
+(doc/notes/whole-circuit-runtime.md).
+The rows that are not met, and every part not built yet, are listed in
+signoff/pending with their reasons and best figures.
 
 ## Ports
 

@@ -28,5 +28,5 @@ capacitors showed a loss term of 1.08% (FDNR2) and 0.24% (FDNR4) at half the
 edge instead of 0.03%: the real phases' edges and skews move the switch
 charge. The fit bench now always uses the real clock chain, and one
 predistortion pass from it gave, on the whole circuit at tt (response bench,
-xtrtol=7, drift taken out), -6.304 dB at 2 kHz (0.235 dB from the design,
+CI run of 2a4f253, drift taken out), -6.304 dB at 2 kHz (0.235 dB from the design,
 met), an 18 kHz error of 0.257 dB and 52.1 dB at 32 kHz.

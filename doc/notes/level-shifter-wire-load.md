@@ -17,7 +17,8 @@ stub. With them the whole circuit runs at tt with xtrtol=7 (response bench,
 1 ms) and passes the bias switch-on at ss_cold.
 
 Still open: at ff_hot the response deck still stops at 17.005 us, now on
-benb. The MOS models also stop on clock edges in a bench of the clock chain
+benb, and in the CI run of 2a4f253 all five mismatch samples at tt stopped
+at 8.28 us on vin, near the release of the power-on reset. The MOS models also stop on clock edges in a bench of the clock chain
 alone (level shifter, clock generator and phase selector with their loads),
 at tt, on nets inside the level shifter and the clock generator, at 8 to
 78 us depending on the step limit. Tried, each on that bench or the response

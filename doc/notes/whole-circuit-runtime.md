@@ -25,7 +25,9 @@ The time, in two parts:
 
 KLU, saving three vectors only and a step limit each changed the run time by
 less than 10%. With xtrtol=7 and the wire estimates, the response bench at tt
-ran 1 ms in about 53
-minutes beside ten other runs on eight cores. Open: a faster whole-circuit
-run needs a lighter clock chain or fewer simulated periods; the limit of
-1.5 ms per run stands.
+ran 1 ms in about 53 minutes beside ten other runs on eight cores. In the CI
+run of 2a4f253 (beafil.toml on six cores, review.toml on two) the tt runs of
+response and thd took about 50 minutes, the ss_cold runs did not finish
+within the 60-minute cap that keeps CI within its two hours, and CI took 61
+minutes in all. Open: a faster whole-circuit run needs a lighter clock chain
+or fewer simulated periods; the limit of 1.5 ms per run stands.
