@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source bench/verdict.tcl
 set start [clock seconds]
 set ok 1
 
@@ -14,8 +15,8 @@ if {[catch {exec tclsh tests/run.tcl >@stdout 2>@stderr}]} {
 }
 
 # SIGN-OFF
-# every configuration at once, each with its own share of the cores so that
-# no run waits behind another's simulations: the whole-circuit runs of
+# every configuration at once, each with its own share of the eight cores, so
+# that together they load each core once: the whole-circuit runs of
 # beafil.toml take most; each log is shown when all have finished
 set cores [dict create signoff/beafil.toml 6 signoff/review.toml 2]
 proc running {pid} {
@@ -52,7 +53,7 @@ foreach {config log pid} $runs {
     puts $text
     set verdict [lindex [split $text \n] end]
     puts "$config: $verdict\n"
-    if {$verdict ne "SIGNOFF PASS" && $verdict ne "SIGNOFF OPEN"} { set ok 0 }
+    if {![verdict_ok $verdict]} { set ok 0 }
 }
 
 # PENDING
