@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist synth synth-write predistort bench review test check clean
+.PHONY: all netlist synth synth-write fdnr predistort bench review test check clean
 
 all: netlist seq
 
@@ -31,6 +31,10 @@ build/netlist/%.spice: xschem/%.sch
 # netlists typed out from it
 synth:
 	tclsh synth/beafil_synth.tcl
+
+# the two-island FDNR arm and its ladder in the charge equations
+fdnr:
+	tclsh synth/fdnr_report.tcl
 
 synth-write:
 	tclsh synth/beafil_synth.tcl -write
