@@ -144,3 +144,227 @@ Second review
        into the response, thd, agree and loops benches at every corner, and
        the blocks that stay schematic are labelled. Listed in signoff/pending.
      - not built yet
+
+Review of the FDNR revision
+---------------------------
+
+The four-capacitor FDNR of the first build was replaced in the plan by two
+charge islands with a precharged buffer input. A reviewer who had no part in
+the revision worked it with an ideal-switch charge simulator. Its cases, and
+where each stands, are below. The arm is now modelled switch by switch in the
+synthesis's own charge equations (synth/sc_phase.tcl, synth/fdnr_arm.tcl,
+synth/fdnr_ladder.tcl, `make fdnr`), with the tests of tests/fdnr_arm_test.tcl.
+Nothing of the revision is on transistors in the product yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 14 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+     - Result now
+   * - DR-11
+     - serious
+     - The gap step g1a had no clock and no room; what the buffer leaves
+       unsettled there is stored on Cv and becomes a constant term of about
+       e Cb.
+     - beafil_clkgen makes g1a, g1b and g2b, held low by run, with g1a timed
+       from a bias current; g1a at least 6 buffer time constants at ss_cold.
+     - fdnr_arm_test settle_const_near_e_cb; the clock-chain bench
+     - charge equations: 0.115 fF for e = 0.5 % and 0.057 fF for
+       e = 0.25 % (6 time constants) with 24 fF on the buffer input, against
+       0.1 fF; the clock chain is in design
+   * - DR-12
+     - serious
+     - C2 in phase 1 and CR in phase 2 return part of the buffer output to its
+       input, so the loop gain is (1 - k) A and a loop broken at the inverting
+       input reads the wrong margin.
+     - The loop is broken at u with the islands attached; the buffer has at
+       least 5 MHz at ss_cold into about 20 pF.
+     - amplifier loop bench at u, both phases, both arms
+     - in design
+   * - DR-13
+     - serious
+     - The islands start anywhere, and with a buffer offset their steady state
+       is I at -2 vos, so a reset to vcm leaves 22 mV at ready.
+     - The plan asked for an offset null of the buffer. The null in g1a is
+       rejected in the charge equations (doc/notes/fdnr-offset-state.md); the
+       offset state reached in precharge was proposed instead and the third
+       round below breaks it for equal offsets and for 1/f noise.
+     - fdnr_arm_test release_pre32_within_1mv, release_pre4_misses
+     - charge equations, +5/-5 mV and 20 fF: 0.03 mV at ready after 32
+       precharge periods, 3.8 mV after 4; +5/+5 mV at 24 fF: 1.14 mV
+       (third round F-1). Open
+   * - DR-14
+     - serious
+     - The buffer output is sampled at each phase end, and a plain Miller
+       buffer with 3 pF gives 94 and 71 uV at vout.
+     - Cc of about 8 pF or more; each buffer's sampled noise and its slow part
+       listed in the noise bench.
+     - noise bench
+     - not rebuilt for the two-island arm
+   * - DR-15
+     - minor
+     - VJ peaks at 1.278 times the input amplitude on arm 2.
+     - The buffer range is 1.24 to 2.56 V at 3.0 V and -40 C.
+     - amplifier bench at ss_cold
+     - in design
+   * - DR-16
+     - minor
+     - D = Cd Cj / C2 depends on three capacitors.
+     - Cd, Cj and C2 are interleaved arrays of one unit.
+     - LVS and the extracted fit
+     - not drawn
+
+Review of the first build
+-------------------------
+
+The first build was reviewed against the plan and the runs of the first
+transistor-level filter. Its findings and where each stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - Covered by
+     - Result now
+   * - R-1
+     - A buffer offset becomes a DC current into b and c (13.9 nA per mV);
+       mismatch samples rail.
+     - fdnr_arm_test offset_dc_current; ladder-node DC row (not built)
+     - two-island arm, charge equations: 1.6e-12 pA for 5 mV with no stray;
+       3.85 pA with 20 fF on the buffer input (listed miss); the product
+       still has the four-capacitor FDNR
+   * - R-2
+     - Hold-node kT/C accumulates, DR 44.6 dB.
+     - noise, dr
+     - the two-island arm differences its samples; the noise bench is not
+       rebuilt, dr open
+   * - R-3
+     - Input-pair Cgb and switch charge sit inside the recursion; THD
+       -49.6 dBc, loss 0.6 % at the corners.
+     - fdnr_fit rows at every corner; thd
+     - charge equations: constant term 4.0e-5 fF and loss 9.2e-4 at half the
+       edge for 24 fF on the buffer input; 20 fF on C2's top plate costs
+       1.2e-2 (listed miss stray_t_loss); not on transistors yet
+   * - R-4
+     - Amplifier random offset 2 mV from a 20/0.5 um mirror.
+     - mismatch samples; loops offset print
+     - in design
+   * - R-5
+     - The loops bench breaks the loop at x with a 47 pF load and an ideal
+       5 uA bias.
+     - loop bench at u with the islands attached
+     - in design
+   * - R-6
+     - Compensation reasons are wrong (11 MHz, zero near 43 MHz).
+     - loops at every corner
+     - in design
+   * - R-7
+     - Trim squares sized without their perimeter; CR1 and CR3 not from one
+       unit.
+     - synth_test case
+     - the two-island arrays (xschem/gen_fdnri.tcl) solve the trim in um with
+       its edge; the product's table is not regenerated yet
+   * - R-8
+     - The noise bench omits the kT/C of K and the active store and reads the
+       buffer with a 2.4 pF load.
+     - noise_post tests; dr
+     - open
+   * - R-9
+     - The sequencer cannot power down with the clock stopped.
+     - seq_tb stopped-clock case
+     - in design
+   * - R-10
+     - CI cannot close the corners: 50 minutes a run at tt, ss_cold not
+       finished, ff_hot stops.
+     - check.tcl time, every corner measured
+     - check.tcl takes its cores from the machine; the runs are unchanged
+   * - R-11
+     - Stopband measured at 32 kHz only.
+     - stopband tones, rows of our own
+     - open
+   * - R-12
+     - The output buffer's second stage is weaker than the FDNR buffer's.
+     - pm_out, thd
+     - in design
+   * - R-13
+     - Phase lines without wire load, 0.05 ns edges and 104 mV overshoot; FDNR
+       bias ripple 10.9 mV.
+     - clock-chain bench, whole-circuit runs
+     - in design
+   * - R-14
+     - The response stimulus starts at a fixed 57 us whatever the release.
+     - response at every corner
+     - open
+   * - R-15
+     - Irregular leaf cells typed out by a schematic writer, labels without
+       wires.
+     - the cells as schematics; xschem/gen/ removed
+     - in design
+
+Third round: the offset state reached in precharge
+--------------------------------------------------
+
+The change of doc/notes/fdnr-offset-state.md (no offset null, I at -2 vos,
+32 precharge periods with J tied to vcm in g2b) was reviewed by a reviewer who
+had no part in it, from the requirements and the change, by working cases in
+the charge equations and one .noise run of today's buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Result now
+   * - F-1
+     - serious
+     - Equal offsets: +5/+5 mV leaves 1.14 mV at ready with 24 fF on the
+       buffer input and 1.77 mV with 30 fF; 7.5 and 10 mV give 1.71 and
+       2.27 mV at 24 fF. The DC shift settles only after release, with the
+       1.06 ms bleed mode.
+     - An offset null in the buffer, or a longer ready delay (about 560
+       clocks), or a bound on the stray; none chosen yet.
+     - open
+   * - F-2
+     - minor
+     - C2 is not reset while run is low; at +-1.9 V it leaves 1.09 and
+       1.03 mV at ready.
+     - Tie C2's plates to vcm while run is low.
+     - open
+   * - F-3
+     - serious
+     - Without the null the buffer's 1/f noise stays: today's buffer has
+       21 uV rms at its input from 20 Hz to 20 kHz, which reaches vout as
+       161 uV from both arms, 59.3 dB of dynamic range against 64 dB.
+     - An offset and 1/f null of the buffer that neither carries the g1a
+       residue into the signal nor samples kT/C into it each period, and an
+       input pair sized for 1/f.
+     - open
+   * - F-4
+     - minor
+     - The notes gave the DC current as Cb vos per period; it grows as Cb
+       squared (0.98, 3.85 and 8.5 pA at 10, 20 and 30 fF for 5 mV).
+     - Wording corrected in the note and the listed miss.
+     - done
+   * - F-5
+     - minor
+     - 28 more precharge periods move the whole-circuit records 56 us closer
+       to release, or lengthen every run by 5.6 %.
+     - Decided with the sequencer change, which comes with the new FDNR.
+     - open
+
+Cases worked without a fault: opposite offsets up to +-10 mV and 30 fF (at
+most 0.065 mV at ready), capacitor errors of +-0.5 %, 28 to 40 precharge
+periods, an incomplete tie of J, the common mode 50 mV off vcm with the tone at
+the input's peak (0.24 mV), the island swing (I moves at most 0.31 V per volt
+of input), the rejection of the g1a null (loss about 19 e h, kT/C 11.6 dB over
+the transfer capacitors on arm 2), and the sequencer's counts.

@@ -49,13 +49,33 @@ vcm. We reach the offset state during precharge instead:
 With 5 mV and -5 mV on the two buffers and 20 fF on each buffer input, vout
 is 0.03 mV from its final value at ready after 32 periods of precharge, and
 3.8 mV after 4 (test release_pre32_within_1mv). With +5 mV on both it is
-0.8 mV, most of it the 1.3 mV DC shift that the buffer input's stray gives
-(Cb vos into I each period, 3.85 pA for 5 mV and 20 fF), which settles with
-the 1.06 ms bleed mode.
+0.8 mV, most of it the 1.3 mV DC shift that the buffer input's stray gives,
+which settles with the 1.06 ms bleed mode. That shift comes from the
+precharge residue of the stray at the offset state, so it grows as Cb
+squared: 0.98, 3.85 and 8.5 pA into the ladder node for 5 mV at 10, 20 and
+30 fF, 0.34, 1.34 and 2.96 mV at vout.
 
 The buffer's 1/f noise is not removed. A slow offset reaches vout with a gain
 of 4.6 at 200 Hz and 5.8 at 2 kHz on arm 2 and 3.5 and 4.5 on arm 4 (`make
 fdnr`), so the input pair is sized for it, and the noise bench must list it.
+
+## Review of this change
+
+A reviewer who had no part in it worked failing cases through it (design
+review, third round, F-1 to F-5). Two of them break it:
+
+- With offsets of the same sign, the DC shift above settles only after
+  release, so 5 mV on both buffers leaves 1.14 mV at ready with 24 fF on the
+  buffer input and 1.77 mV with 30 fF. A longer precharge does not help.
+- The buffer's 1/f noise stays. The buffer as built today has 21 uV rms at its
+  input from 20 Hz to 20 kHz, which reaches vout as 161 uV from both arms and
+  leaves 59.3 dB of dynamic range against 64 dB.
+
+So the offset and the 1/f noise must still be nulled in the buffer, as the
+plan asked, but with a loop that neither carries the g1a residue into the
+signal nor samples kT/C into it every period. That null is not designed yet.
+The precharge of this change stays useful beside it: with the null in place
+it costs nothing, and without it it holds opposite offsets to 0.03 mV.
 
 ## Still open
 
@@ -64,4 +84,8 @@ fdnr`), so the input pair is sized for it, and the noise bench must list it.
   two switches that settle C2 in p1 carry. It is a listed miss of the arm test
   (stray_t_loss).
 - On arm 4, 20 fF on rb costs 2.9e-3 at the edge.
-- The sequencer's precharge length changes with the new FDNR, not before.
+- The offset and 1/f null of the buffer (above).
+- C2 keeps its charge while run is low, and dumps it into J in the first p1;
+  pre must tie t and g to vcm too (review F-2).
+- The sequencer's precharge length changes with the new FDNR, not before, and
+  the whole-circuit benches then start their records 56 us later (F-5).
