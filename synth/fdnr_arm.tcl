@@ -145,31 +145,23 @@ proc arm::basis {f} {
 # a, b, c for a trial CR' by least squares over the samples, and the
 # squared residual relative to |YD|
 proc arm::fit_abc {samples cr} {
-    set ata [scp::zeros 3 3]
-    set atb {0.0 0.0 0.0}
     set rows {}
-    foreach {f y} $samples {
-        set yd [yd $y $cr]
+    set y {}
+    foreach {f sample} $samples {
+        set yd [yd $sample $cr]
         set w [expr {1.0/max([sc::cabs $yd], 1e-30)}]
         set bs [basis $f]
         # real and imaginary parts as two real equations
         foreach part {0 1} {
             set row {}
             foreach b $bs { lappend row [expr {$w*[lindex $b $part]}] }
-            set rhs [expr {$w*[lindex $yd $part]}]
-            lappend rows [list $row $rhs]
-            for {set i 0} {$i < 3} {incr i} {
-                for {set j 0} {$j < 3} {incr j} {
-                    lset ata $i $j [expr {[lindex $ata $i $j] + [lindex $row $i]*[lindex $row $j]}]
-                }
-                lset atb $i [expr {[lindex $atb $i] + [lindex $row $i]*$rhs}]
-            }
+            lappend rows $row
+            lappend y [expr {$w*[lindex $yd $part]}]
         }
     }
-    set abc [scp::matvec [scp::inverse $ata] $atb]
+    set abc [lsq $rows $y]
     set res 0.0
-    foreach r $rows {
-        lassign $r row rhs
+    foreach row $rows rhs $y {
         set res [expr {$res + pow([scp::dot $row $abc] - $rhs, 2)}]
     }
     list $abc $res
@@ -211,21 +203,79 @@ proc arm::terms {net} {
         dict set r loss_$mult [expr {abs([lindex $yd 1])/abs([lindex $yd 0])}]
     }
 
-    # zero: (a + b/2) z^2 + (c + CR' - 2a) z + (a - b/2) = 0
+    set r [dict merge $r [zero $cr $a $b $c]]
+    dict set r dc_charge [dc_charge $net $per]
+    dict set r islands [dc_islands $net $per]
+    return $r
+}
+
+# Zero of the arm: (a + b/2) z^2 + (c + CR' - 2a) z + (a - b/2) = 0
+proc arm::zero {cr a b c} {
     set qa [expr {$a + $b/2}]
     set qb [expr {$c + $cr - 2*$a}]
     set qc [expr {$a - $b/2}]
     set disc [expr {$qb*$qb - 4*$qa*$qc}]
     if {$disc < 0} {
-        dict set r radius [expr {sqrt($qc/$qa)}]
-        dict set r zero_hz [expr {atan2(sqrt(-$disc), -$qb)/(2*$sc::pi*$sc::T)}]
-    } else {
-        dict set r radius [expr {max(abs((-$qb + sqrt($disc))/(2*$qa)), abs((-$qb - sqrt($disc))/(2*$qa)))}]
-        dict set r zero_hz 0.0
+        return [dict create radius [expr {sqrt($qc/$qa)}] \
+            zero_hz [expr {atan2(sqrt(-$disc), -$qb)/(2*$sc::pi*$sc::T)}]]
     }
-    dict set r dc_charge [dc_charge $net $per]
-    dict set r islands [dc_islands $net $per]
-    return $r
+    dict create radius [expr {max(abs((-$qb + sqrt($disc))/(2*$qa)), abs((-$qb - sqrt($disc))/(2*$qa)))}] \
+        zero_hz 0.0
+}
+
+# FIT OF A RECORD
+# Per-period sequences about vcm: v the ladder node and x the buffer output,
+# both at the end of p1, and q the charge the node gave over the period.
+# q(n) = CR' (v(n) - x(n)) + q0 and
+# q(n) = a (x(n+1) - 2 x(n) + x(n-1)) + b (x(n+1) - x(n-1))/2 + c x(n) + q1,
+# both by least squares. Returns cr d b c q0 q1, the model's loss
+# |Im YD|/|Re YD| at 0.5, 1.0 and 1.68 times the edge, and its zero.
+proc arm::fit_sequences {v x q} {
+    set n [llength $q]
+    if {$n < 20 || [llength $v] != $n || [llength $x] != $n} {
+        error "sequences of [llength $v], [llength $x] and $n periods; at least 20 each"
+    }
+    set rows {}
+    set y {}
+    foreach vn $v xn $x qn $q {
+        lappend rows [list [expr {$vn - $xn}] 1.0]
+        lappend y $qn
+    }
+    lassign [lsq $rows $y] cr q0
+    set rows {}
+    set y {}
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set xp [lindex $x [expr {$i - 1}]]
+        set x0 [lindex $x $i]
+        set xn [lindex $x [expr {$i + 1}]]
+        lappend rows [list [expr {$xn - 2*$x0 + $xp}] [expr {($xn - $xp)/2}] $x0 1.0]
+        lappend y [lindex $q $i]
+    }
+    lassign [lsq $rows $y] a b c q1
+    set r [dict create cr $cr d $a b $b c $c q0 $q0 q1 $q1]
+    foreach mult {0.5 1.0 1.68} {
+        lassign [basis [expr {$mult*$sc::edge}]] e2 e1
+        set re [expr {$a*[lindex $e2 0] + $c}]
+        set im [expr {$b*[lindex $e1 1]}]
+        dict set r loss_$mult [expr {abs($im)/abs($re)}]
+    }
+    dict merge $r [zero $cr $a $b $c]
+}
+
+# Least squares through the normal equations; a singular set is an error
+proc arm::lsq {rows y} {
+    set m [llength [lindex $rows 0]]
+    set ata [scp::zeros $m $m]
+    set aty [lrepeat $m 0.0]
+    foreach r $rows yv $y {
+        for {set i 0} {$i < $m} {incr i} {
+            for {set j 0} {$j < $m} {incr j} {
+                lset ata $i $j [expr {[lindex $ata $i $j] + [lindex $r $i]*[lindex $r $j]}]
+            }
+            lset aty $i [expr {[lindex $aty $i] + [lindex $r $i]*$yv}]
+        }
+    }
+    scp::matvec [scp::inverse $ata] $aty
 }
 
 proc arm::report {title r} {

@@ -441,3 +441,36 @@ proc scp::advance {per x0 u periods} {
     }
     return $x
 }
+
+# Periods stepped in time with one input vector a period (real); returns, for
+# every period, the voltage of node at the end of step stepindex and the
+# charge that the driver of vin gave over the period
+proc scp::sequence {net per x0 inputs node stepindex} {
+    set maps [dict get $per maps]
+    set weights {}
+    foreach map $maps { lappend weights [plate_weights $net $map vin] }
+    lassign [lindex $maps $stepindex] Ax Au Nx Nu group
+    set g [dict get $group $node]
+    set nx [lindex $Nx $g]
+    set nu [lindex $Nu $g]
+    set x $x0
+    set volts {}
+    set charges {}
+    foreach u $inputs {
+        set q 0.0
+        set k 0
+        foreach map $maps w $weights {
+            lassign $map Ax Au
+            if {$k == $stepindex} {
+                lappend volts [expr {[dot $nx $x] + [dot $nu $u]}]
+            }
+            set next {}
+            foreach a [matvec $Ax $x] b [matvec $Au $u] { lappend next [expr {$a + $b}] }
+            set q [expr {$q + [dot $w $next] - [dot $w $x]}]
+            set x $next
+            incr k
+        }
+        lappend charges $q
+    }
+    list $volts $charges
+}

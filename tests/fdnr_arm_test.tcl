@@ -83,6 +83,53 @@ set r [arm::terms [arm::build autozero 1 settle 0.005 strays {bin 24e-15}]]
 info_line [format "auto-zero, g1a residue 0.5 %%: loss %.3g at 0.5 edge" [dict get $r loss_0.5]]
 check autozero_residue_loss {[dict get $r loss_0.5] > 0.08 && [dict get $r loss_0.5] < 0.11}
 
+# FIT OF A RECORD
+# per-period sequences of the arm stepped in time give back the terms of its
+# admittance, with and without a stray on C2's top plate
+proc record {net} {
+    set per [scp::period $net]
+    set nin [llength [dict get $net inputs]]
+    set inputs {}
+    set v {}
+    for {set n 0} {$n < 500} {incr n} {
+        set t [expr {$n*$sc::T}]
+        set vin 0.0
+        foreach f {1.5e3 9.9e3 19.8e3 25.74e3} { set vin [expr {$vin + 0.05*sin(2*$sc::pi*$f*$t)}] }
+        set u [lrepeat $nin 0.0]
+        lset u 0 $vin
+        lappend inputs $u
+        lappend v $vin
+    }
+    lassign [scp::sequence $net $per [lrepeat [dict get $per ncap] 0.0] $inputs u 0] x q
+    list [lrange $v 100 end] [lrange $x 100 end] [lrange $q 100 end]
+}
+set seq [record [arm::build]]
+set r [arm::fit_sequences {*}$seq]
+near fit_ideal_d_pf [expr {[dict get $r d]*1e12}] 14.5 1e-4
+near fit_ideal_cr_pf [expr {[dict get $r cr]*1e12}] 5.4 1e-4
+check fit_ideal_loss {[dict get $r loss_0.5] < 1e-6}
+set net [arm::build strays {bin 24e-15 t 20e-15}]
+set r [arm::fit_sequences {*}[record $net]]
+set e [arm::terms $net]
+near fit_stray_loss [dict get $r loss_0.5] [dict get $e loss_0.5] 1e-4
+near fit_stray_radius [dict get $r radius] [dict get $e radius] 1e-5
+# the charge with its sign swapped reads as a negative D, half of it as half
+lassign $seq v x q
+set r [arm::fit_sequences $v $x [lmap c $q {expr {-$c}}]]
+check fit_swapped_sign {[dict get $r d] < 0 && [dict get $r cr] < 0}
+set r [arm::fit_sequences $v $x [lmap c $q {expr {0.5*$c}}]]
+near fit_half_charge_d_pf [expr {[dict get $r d]*1e12}] 7.25 1e-4
+# a single tone cannot tell D from the constant term, so it is refused
+lassign [list {} {} {}] v x q
+for {set n 0} {$n < 40} {incr n} {
+    lappend v [expr {sin(0.3*$n)}]
+    lappend x [expr {0.5*sin(0.3*$n)}]
+    lappend q [expr {1e-12*sin(0.3*$n + 0.1)}]
+}
+fails fit_single_tone { arm::fit_sequences $v $x $q }
+fails fit_short_record { arm::fit_sequences [lrange $v 0 9] [lrange $x 0 9] [lrange $q 0 9] }
+fails fit_unequal_lengths { arm::fit_sequences $v [lrange $x 1 end] $q }
+
 # WHOLE LADDER
 # first-cut values, ideal switches, 150 Hz bleeds
 set v [ladder::first_cut]
