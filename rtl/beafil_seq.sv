@@ -21,6 +21,7 @@ module beafil_seq (
 
   logic [1:0] reset_sync;
   logic       sync_rst_n;
+  logic       en_clear_n;
   logic [1:0] en_sync;
   logic       en_on;
   logic [8:0] count;
@@ -37,23 +38,25 @@ module beafil_seq (
   assign sync_rst_n = reset_sync[1];
 
   // ENABLE SYNCHRONISER
-  always_ff @(posedge clk or negedge sync_rst_n)
-    if (!sync_rst_n)
+  // en is an asynchronous clear here, so a falling en powers down without a
+  // clk edge, also with the clock stopped. Its rise is released like a reset:
+  // en_on rises only after en has stayed high over two clk edges, so a short
+  // high pulse starts nothing. A low glitch restarts the whole sequence.
+  assign en_clear_n = en & sync_rst_n;
+
+  always_ff @(posedge clk or negedge en_clear_n)
+    if (!en_clear_n)
       en_sync <= 2'b00;
     else
-      en_sync <= {en_sync[0], en};
+      en_sync <= {en_sync[0], 1'b1};
 
   assign en_on = en_sync[1];
 
   // SEQUENCE
-  always_ff @(posedge clk or negedge sync_rst_n)
-    if (!sync_rst_n) begin
-      count   <= '0;
-      bias_en <= 1'b0;
-      run     <= 1'b0;
-      pre_n   <= 1'b0;
-      ready   <= 1'b0;
-    end else if (!en_on) begin
+  // en_on clears these flops and leaves them just after a clk edge, which
+  // gives them the whole period to recover.
+  always_ff @(posedge clk or negedge en_on)
+    if (!en_on) begin
       count   <= '0;
       bias_en <= 1'b0;
       run     <= 1'b0;

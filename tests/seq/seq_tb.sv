@@ -11,11 +11,12 @@ module seq_tb;
   logic clk = 1'b0;
   logic en = 1'b0;
   logic rst_n = 1'b0;
+  logic clock_on = 1'b1;
   logic bias_en, run, pre_n, ready;
 
   beafil_seq dut (.clk, .en, .rst_n, .bias_en, .run, .pre_n, .ready);
 
-  always #(PERIOD / 2) clk = ~clk;
+  always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
   int failures = 0;
 
@@ -28,6 +29,7 @@ module seq_tb;
   int edge_index = 0;
   realtime edge_time = -1;
   realtime reset_time = -1;
+  realtime en_fall_time = -1;
 
   always @(posedge clk) begin
     edge_index++;
@@ -35,6 +37,7 @@ module seq_tb;
   end
 
   always @(negedge rst_n) reset_time = $realtime;
+  always @(negedge en) en_fall_time = $realtime;
 
   logic [3:0] outputs;
   string      names [4] = '{"ready", "pre_n", "run", "bias_en"};
@@ -53,12 +56,14 @@ module seq_tb;
   end
 
   // GLITCH AND ORDER CHECKS
-  // An output may only move in the time step of a clk edge or of a reset
-  // assertion, because every output comes straight from a flop.
+  // An output may only move in the time step of a clk edge, of a reset
+  // assertion or of a falling en, because every output comes straight from a
+  // flop.
   logic presetting = 1'b0;
 
   always @(outputs)
-    if ($realtime != edge_time && $realtime != reset_time && !presetting)
+    if ($realtime != edge_time && $realtime != reset_time
+        && $realtime != en_fall_time && !presetting)
       fail($sformatf("outputs moved between edges (%b)", outputs));
 
   always @(negedge clk)
@@ -121,21 +126,58 @@ module seq_tb;
     expect_outputs(4'b1111, label);
   endtask
 
-  // Checks that every output that was high fell on edge want and that
-  // nothing rises for a while afterwards.
-  task automatic expect_power_down(logic [3:0] was_high, int want, string label);
+  // Drops en between edges and checks that every output that was high fell
+  // within SETTLE without a clk edge, and that nothing rises for a while
+  // afterwards.
+  localparam realtime SETTLE = 5ns;
+
+  task automatic expect_power_down(logic [3:0] was_high, string label);
     int rises;
-    until_edge(want + 1);
-    expect_outputs(4'b0000, label);
+    int edges;
+    expect_outputs(was_high, {label, ", before en fall"});
+    edges = edge_index;
+    en = 1'b0;
+    #(SETTLE);
+    expect_outputs(4'b0000, {label, ", at once"});
     for (int i = 0; i < 4; i++)
-      if (was_high[i] && fall_edge[i] != want)
+      if (was_high[i] && fall_edge[i] < edges)
+        fail($sformatf("%s: %s did not fall", label, names[i]));
+      else if (was_high[i] && fall_edge[i] > edges)
         fail($sformatf("%s: %s fell %0d edges late", label, names[i],
-                       fall_edge[i] - want));
+                       fall_edge[i] - edges));
+    if (edge_index != edges)
+      fail($sformatf("%s: a clk edge came within %t", label, SETTLE));
+    expect_quiet(label);
+  endtask
+
+  // Waits 300 periods, counted in time so that it also runs with the clock
+  // stopped, and checks that every output stayed low.
+  task automatic expect_quiet(string label);
+    int rises;
     rises = total_rises();
-    cycles(300);
+    #(300 * PERIOD);
     if (total_rises() != rises)
       fail($sformatf("%s: an output rose while en was low", label));
     expect_outputs(4'b0000, label);
+  endtask
+
+  // Stops clk at level, then leaves it there for a few periods; the ticks
+  // of the clock generator fall on half periods, so the wait ends off them.
+  task automatic stop_clock(logic level);
+    if (level)
+      @(posedge clk);
+    else
+      @(negedge clk);
+    clock_on = 1'b0;
+    #(3 * PERIOD + PERIOD / 5);
+    if (clk !== level)
+      fail($sformatf("clock not stopped at %b", level));
+  endtask
+
+  // Returns the index of the first clk edge after the restart.
+  task automatic start_clock(output int next_edge);
+    clock_on = 1'b1;
+    next_edge = edge_index + 1;
   endtask
 
   // Puts every flop of the sequencer into the ready state, as if it had
@@ -204,8 +246,7 @@ module seq_tb;
 
     // EN FALLS AFTER READY
     mid_cycle(next_edge);
-    en = 1'b0;
-    expect_power_down(4'b1111, next_edge + SYNC_DEPTH, "en fall after ready");
+    expect_power_down(4'b1111, "en fall after ready");
 
     // EN FALLS WITH RUN HIGH AND PRECHARGE ON
     mid_cycle(next_edge);
@@ -214,8 +255,7 @@ module seq_tb;
     until_edge(start + RUN_DELAY + 1);
     expect_outputs(4'b1100, "precharge phase");
     mid_cycle(next_edge);
-    en = 1'b0;
-    expect_power_down(4'b1100, next_edge + SYNC_DEPTH, "en fall in precharge");
+    expect_power_down(4'b1100, "en fall in precharge");
 
     // EN FALLS BEFORE RUN
     mid_cycle(next_edge);
@@ -223,8 +263,7 @@ module seq_tb;
     cycles(SYNC_DEPTH + 5);
     expect_outputs(4'b1000, "bias phase");
     mid_cycle(next_edge);
-    en = 1'b0;
-    expect_power_down(4'b1000, next_edge + SYNC_DEPTH, "en fall in bias phase");
+    expect_power_down(4'b1000, "en fall in bias phase");
 
     // EN FALLS BEFORE READY, THEN A FULL RESTART
     mid_cycle(next_edge);
@@ -233,8 +272,7 @@ module seq_tb;
     until_edge(start + RUN_DELAY + RELEASE_DELAY + 100);
     expect_outputs(4'b1110, "settling phase");
     mid_cycle(next_edge);
-    en = 1'b0;
-    expect_power_down(4'b1110, next_edge + SYNC_DEPTH, "en fall in settling");
+    expect_power_down(4'b1110, "en fall in settling");
     mid_cycle(next_edge);
     en = 1'b1;
     expect_sequence(next_edge + SYNC_DEPTH, "restart after en fall");
@@ -285,6 +323,43 @@ module seq_tb;
     mid_cycle(next_edge);
     rst_n = 1'b1;
     expect_sequence(next_edge + 2 * SYNC_DEPTH, "long power-good drop");
+
+    // EN FALLS WITH THE CLOCK STOPPED HIGH
+    // A stopped clock must not hold the filter powered, and en rising while
+    // the clock is stopped starts nothing until the clock resumes.
+    stop_clock(1'b1);
+    expect_power_down(4'b1111, "clock stopped high");
+    en = 1'b1;
+    #(5 * PERIOD);
+    expect_outputs(4'b0000, "en high, clock stopped high");
+    start_clock(next_edge);
+    expect_sequence(next_edge + SYNC_DEPTH, "clock resumed from high");
+
+    // EN FALLS WITH THE CLOCK STOPPED LOW, IN PRECHARGE
+    mid_cycle(next_edge);
+    expect_power_down(4'b1111, "en fall before the precharge case");
+    mid_cycle(next_edge);
+    en = 1'b1;
+    start = next_edge + SYNC_DEPTH;
+    until_edge(start + RUN_DELAY + 1);
+    stop_clock(1'b0);
+    expect_power_down(4'b1100, "clock stopped low");
+    start_clock(next_edge);
+    expect_quiet("clock resumed from low, en low");
+    mid_cycle(next_edge);
+    en = 1'b1;
+    expect_sequence(next_edge + SYNC_DEPTH, "en rise after the clock resumed");
+
+    // EN LOW GLITCH
+    // Any low en is a power-down request: a 1 ns glitch clears every output
+    // and the sequence starts again from the synchroniser.
+    mid_cycle(next_edge);
+    en = 1'b0;
+    #1;
+    en = 1'b1;
+    #1;
+    expect_outputs(4'b0000, "at once after an en glitch");
+    expect_sequence(next_edge + SYNC_DEPTH, "restart after an en glitch");
 
     $display("failures = %0d", failures);
     $finish;
