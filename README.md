@@ -83,7 +83,7 @@ signoff/pending with their reasons and best figures.
 | vout | output | analog | 0.5 Vpp about vcm, into the ADC's 5 pF sampling capacitor |
 | vcm | input | analog | common-mode reference, 1.9 V, from the ADC's reference |
 | clk | input | vddd | 500 kHz, 1.2 V CMOS |
-| en | input | vddd | low for power-down |
+| en | input | vddd | low for power-down, at once and also with clk stopped (the rise is synchronised to clk) |
 | ready | output | vddd | high 256 clocks after precharge release |
 | vdd, vddd, vss | supply | | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
 
