@@ -64,7 +64,8 @@ C {devices/lab_wire.sym} -600 -285 0 0 {name=l6 lab=top}
 T {VDD DETECTOR} -400 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -380 -300 0 0 {name=MPdet l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.114p ad=0.114p ps=1.36u pd=1.36u}
 C {devices/lab_pin.sym} -400 -300 0 0 {name=l7 lab=vss}
-T {MPdet: 100 um long, weak pull-up} -340 -320 0 0 0.2 0.2 {}
+T {MPdet: 0.3 um by 100 um,
+0.30 uA pull-up at tt} -340 -320 0 0 0.2 0.2 {}
 N -360 -300 -360 -330 {}
 N -360 -330 -360 -400 {}
 N -360 -270 -360 -210 {}
@@ -94,7 +95,8 @@ N -240 -210 280 -210 {}
 T {VDDD DETECTOR} -200 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -140 80 0 0 {name=MPddd l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.114p ad=0.114p ps=1.36u pd=1.36u}
 C {devices/lab_pin.sym} -160 80 0 0 {name=l10 lab=vss}
-T {MPddd: weak pull-up} -300 110 0 0 0.2 0.2 {}
+T {MPddd: 0.3 um by 100 um,
+0.30 uA pull-up at tt} -300 110 0 0 0.2 0.2 {}
 N -120 80 -120 50 {}
 N -120 50 -120 -400 {}
 N -120 110 -120 170 {}
@@ -128,7 +130,7 @@ N 140 170 180 170 {}
 N 180 10 180 170 {}
 N 180 20 280 20 {}
 C {devices/lab_wire.sym} 230 20 0 0 {name=l12 lab=vddd_ok}
-T {small inverters, each drives two gates} -200 -40 0 0 0.2 0.2 {}
+T {small inverters into the NAND} -200 -40 0 0 0.2 0.2 {}
 
 T {NAND OF BOTH DETECTORS} 260 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=MPq1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.19p ad=0.19p ps=1.76u pd=1.76u}
@@ -184,8 +186,9 @@ C {devices/lab_wire.sym} 620 -180 0 0 {name=l15 lab=release}
 T {OUTPUTS} 740 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -260 0 0 {name=MPforce l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.76p ad=0.76p ps=4.76u pd=4.76u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -100 0 0 {name=MNforce l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.38p ad=0.38p ps=2.76u pd=2.76u}
-T {force drives every level
-shifter's force input} 700 140 0 0 0.2 0.2 {}
+T {MPforce 2 um, MNforce 1 um: force
+drives the four level shifters' force
+inputs, MNhys and the ready inverter} 700 140 0 0 0.2 0.2 {}
 N 740 -260 740 -100 {}
 N 660 -180 740 -180 {}
 N 780 -260 780 -290 {}
@@ -238,9 +241,9 @@ N 1220 -180 1220 -130 {}
 N 1220 -100 1220 -70 {}
 N 1220 -70 1220 400 {}
 N 1220 -180 1300 -180 {}
-T {rstnpre and rstn run on vddd. MPrstnpre (2 um) and
-MNrstn (2 um) are strong, MNrstnpre and MPrstn
-(0.3 um) weak, so rstn_pre leans high and rstn low
-while vddd ramps and ready is still undefined.
+T {rstnpre and rstn run on vddd and are skewed:
+MPrstnpre and MNrstn are 2 um, MNrstnpre and
+MPrstn 0.3 um, so rstn stays low until ready is
+well above the inverters' middle.
 MNkeep: 0.3 um by 2 um, holds ready low while
 vdd is absent} 900 140 0 0 0.2 0.2 {}
