@@ -54,13 +54,13 @@ Rspare1 ib_spare1 0 100k
 Rspare2 ib_spare2 0 100k
 
 * FDNR2 PHASE 1
-xa_f2p1v bin_f2p1v u_f2p1v a_f2p1v ib_f2p1v vdd 0 beafil_amp
+xa_f2p1v bin_f2p1v u_f2p1v a_f2p1v ib_f2p1v vdd 0 beafil_ampi
 Vinj_f2p1v b_f2p1v a_f2p1v dc 0 ac 1
 Iinj_f2p1v 0 b_f2p1v dc 0 ac 0
 Vsns_f2p1v b_f2p1v u_f2p1v 0
 xl_f2p1v u_f2p1v bin_f2p1v cm cm load_p1 scale=1
 
-xa_f2p1i bin_f2p1i u_f2p1i a_f2p1i ib_f2p1i vdd 0 beafil_amp
+xa_f2p1i bin_f2p1i u_f2p1i a_f2p1i ib_f2p1i vdd 0 beafil_ampi
 Vinj_f2p1i b_f2p1i a_f2p1i dc 0 ac 0
 Iinj_f2p1i 0 b_f2p1i dc 0 ac 1
 Vsns_f2p1i b_f2p1i u_f2p1i 0
@@ -68,39 +68,39 @@ xl_f2p1i u_f2p1i bin_f2p1i cm cm load_p1 scale=1
 
 * FDNR2 PHASE 2
 * the amplifier's own supply current is read here
-xa_f2p2v bin_f2p2v u_f2p2v a_f2p2v ib_f2p2v vamp 0 beafil_amp
+xa_f2p2v bin_f2p2v u_f2p2v a_f2p2v ib_f2p2v vamp 0 beafil_ampi
 Vinj_f2p2v b_f2p2v a_f2p2v dc 0 ac 1
 Iinj_f2p2v 0 b_f2p2v dc 0 ac 0
 Vsns_f2p2v b_f2p2v u_f2p2v 0
 xl_f2p2v u_f2p2v bin_f2p2v cm load_p2 scale=1
 
-xa_f2p2i bin_f2p2i u_f2p2i a_f2p2i ib_f2p2i vdd 0 beafil_amp
+xa_f2p2i bin_f2p2i u_f2p2i a_f2p2i ib_f2p2i vdd 0 beafil_ampi
 Vinj_f2p2i b_f2p2i a_f2p2i dc 0 ac 0
 Iinj_f2p2i 0 b_f2p2i dc 0 ac 1
 Vsns_f2p2i b_f2p2i u_f2p2i 0
 xl_f2p2i u_f2p2i bin_f2p2i cm load_p2 scale=1
 
 * FDNR4 PHASE 1
-xa_f4p1v bin_f4p1v u_f4p1v a_f4p1v ib_f4p1v vdd 0 beafil_amp
+xa_f4p1v bin_f4p1v u_f4p1v a_f4p1v ib_f4p1v vdd 0 beafil_ampi
 Vinj_f4p1v b_f4p1v a_f4p1v dc 0 ac 1
 Iinj_f4p1v 0 b_f4p1v dc 0 ac 0
 Vsns_f4p1v b_f4p1v u_f4p1v 0
 xl_f4p1v u_f4p1v bin_f4p1v cm cm load_p1 scale=0.8
 
-xa_f4p1i bin_f4p1i u_f4p1i a_f4p1i ib_f4p1i vdd 0 beafil_amp
+xa_f4p1i bin_f4p1i u_f4p1i a_f4p1i ib_f4p1i vdd 0 beafil_ampi
 Vinj_f4p1i b_f4p1i a_f4p1i dc 0 ac 0
 Iinj_f4p1i 0 b_f4p1i dc 0 ac 1
 Vsns_f4p1i b_f4p1i u_f4p1i 0
 xl_f4p1i u_f4p1i bin_f4p1i cm cm load_p1 scale=0.8
 
 * FDNR4 PHASE 2
-xa_f4p2v bin_f4p2v u_f4p2v a_f4p2v ib_f4p2v vdd 0 beafil_amp
+xa_f4p2v bin_f4p2v u_f4p2v a_f4p2v ib_f4p2v vdd 0 beafil_ampi
 Vinj_f4p2v b_f4p2v a_f4p2v dc 0 ac 1
 Iinj_f4p2v 0 b_f4p2v dc 0 ac 0
 Vsns_f4p2v b_f4p2v u_f4p2v 0
 xl_f4p2v u_f4p2v bin_f4p2v cm load_p2 scale=0.8
 
-xa_f4p2i bin_f4p2i u_f4p2i a_f4p2i ib_f4p2i vdd 0 beafil_amp
+xa_f4p2i bin_f4p2i u_f4p2i a_f4p2i ib_f4p2i vdd 0 beafil_ampi
 Vinj_f4p2i b_f4p2i a_f4p2i dc 0 ac 0
 Iinj_f4p2i 0 b_f4p2i dc 0 ac 1
 Vsns_f4p2i b_f4p2i u_f4p2i 0
@@ -129,7 +129,7 @@ Cw_outi u_outi 0 0.5p
 * load and the output buffer with the ADC's
 Vrng rngdrv 0 {vcm}
 Rrng rngdrv bin_rng 1k
-xa_rng bin_rng u_rng u_rng ib_rng vdd 0 beafil_amp
+xa_rng bin_rng u_rng u_rng ib_rng vdd 0 beafil_ampi
 XCrng u_rng cm cap_cmim w={side(1p)} l={side(1p)} m=1
 Rrngo rngdrv bin_rngo 1k
 xa_rngo bin_rngo u_rngo u_rngo ib_rngo vdd 0 beafil_ampout
@@ -142,7 +142,7 @@ XCrngo u_rngo 0 cap_cmim w={side(cadc)} l={side(cadc)} m=1
 * and 3.9 us.
 Vstep jdrv 0 PWL(0 {vcm-0.25} 0.2u {vcm-0.25} 0.202u {vcm+0.25} 2.2u {vcm+0.25} 2.202u {vcm-0.25})
 Rstep jdrv jlow 100
-xa_st bin_st u_st u_st ib_st vdd 0 beafil_amp
+xa_st bin_st u_st u_st ib_st vdd 0 beafil_ampi
 xl_st u_st bin_st cm jlow load_p1 scale=1
 
 .control

@@ -8,7 +8,7 @@ namespace eval arm {
     variable tiny 1e-21     ;# on every node, so that a floating pair of plates stays solvable
     variable defaults {
         CR 5.4e-12 Cd 14.5e-12 Cj 14.5e-12 C2 14.5e-12 ChI 1e-12 ChJ 1e-12 Cv 1e-12
-        Caz 2e-12 err {} strays {} gain 1.0 vos 0.0 settle 0.0 autozero 0 h 1.0 A 5000.0
+        Caz 2e-12 err {} strays {} gain 1.0 vos 0.0 settle 0.0 settle_gap 0.0 cgs 0.0 autozero 0 h 1.0 A 5000.0
     }
 }
 
@@ -77,8 +77,13 @@ proc arm::stamp {netvar tag node args} {
         lappend own hIb vt vb
         set law [dict create \
             default [dict create terms [list $bin $gain] offset 1.0] \
-            g1a [dict create terms [list $bin $gain] offset 1.0 settle $settle]]
+            g1a [dict create terms [list $bin $gain] offset 1.0 settle $settle] \
+            g1b [dict create terms [list $bin $gain] offset 1.0 settle $settle_gap] \
+            g2b [dict create terms [list $bin $gain] offset 1.0 settle $settle_gap]]
     }
+
+    # the input pair's gate-source capacitance, from bin to the output
+    if {$cgs > 0} { scp::cap net ${tag}Cgs $bin $u $cgs }
     scp::buffer net ${tag}buf $u $law
 
     # STRAYS
