@@ -45,13 +45,18 @@ Vampo vampo 0 {vdd}
 
 * BIAS
 * the product's bias cell, one output for each amplifier
-xb1 vdd 0 ib_f2p1v ib_f2p1i ib_f2p2v vdd 0 beafil_bias
-xb2 vdd 0 ib_f2p2i ib_f4p1v ib_f4p1i vdd 0 beafil_bias
-xb3 vdd 0 ib_f4p2v ib_f4p2i ib_outv vdd 0 beafil_bias
-xb4 vdd 0 ib_outi ib_st ib_rng vdd 0 beafil_bias
-xb5 vdd 0 ib_rngo ib_spare1 ib_spare2 vdd 0 beafil_bias
+xb1 vdd 0 ib_f2p1v ib_f2p1i ib_f2p2v ib_ck1 vdd 0 beafil_bias
+xb2 vdd 0 ib_f2p2i ib_f4p1v ib_f4p1i ib_ck2 vdd 0 beafil_bias
+xb3 vdd 0 ib_f4p2v ib_f4p2i ib_outv ib_ck3 vdd 0 beafil_bias
+xb4 vdd 0 ib_outi ib_st ib_rng ib_ck4 vdd 0 beafil_bias
+xb5 vdd 0 ib_rngo ib_spare1 ib_spare2 ib_ck5 vdd 0 beafil_bias
 Rspare1 ib_spare1 0 100k
 Rspare2 ib_spare2 0 100k
+Rck1 ib_ck1 0 100k
+Rck2 ib_ck2 0 100k
+Rck3 ib_ck3 0 100k
+Rck4 ib_ck4 0 100k
+Rck5 ib_ck5 0 100k
 
 * FDNR2 PHASE 1
 xa_f2p1v bin_f2p1v u_f2p1v a_f2p1v ib_f2p1v vdd 0 beafil_ampi

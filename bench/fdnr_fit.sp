@@ -15,7 +15,8 @@ vss vss 0 0
 * BIAS
 * the product's bias cell, enabled from power-up: en follows vdd, so no sharp
 * enable edge arrives while the clock chain starts
-xb vdd vss ib2 ib4 ibo vdd vss beafil_bias
+xb vdd vss ib2 ib4 ibo ibck vdd vss beafil_bias
+cwibck ibck vss 5f ; the clock output, unused here
 rbo ibo vss 100k ; stands in for the output buffer's bias input
 
 * PHASES

@@ -38,7 +38,10 @@ Xck clkh runh p1 p1b p2 p2b vdd vss beafil_clkgen
 Xps p1 p1b p2 p2b p1e p1eb p1o p1ob p2e p2eb p2o p2ob vdd vss beafil_phsel
 
 * BIAS
-Xb ben benb ib2 ib4 ibo vdd vss beafil_bias
+Xb ben benb ib2 ib4 ibo ibck vdd vss beafil_bias
+* the clock output feeds the two-island FDNR's clock generator, which the
+* product does not use yet: its stub
+Cw_ibck ibck vss 5f
 
 * FILTER
 Xl vin vout vcm ib2 ib4 ibo p1 p1b p2 p2b p1e p1eb p1o p1ob p2e p2eb p2o p2ob
