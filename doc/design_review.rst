@@ -76,12 +76,12 @@ First review
        beafil_seq through rstn with a synchronised release.
      - review rows pg_* on supply_order_blocks at three corners; benches
        review_supply_a and review_supply_b (make review)
-     - power-good and one level shifter with vddd at 0 (supply_order_blocks):
-       2.8 pA at tt, 0.05 pA at ss_cold and 0.34 nA at ff_hot, because the
-       divider is switched off while vddd is low; every other pg_* row met at
-       the three corners. The whole-circuit runs at tt (0.81 uA with vddd at 0,
-       ready 282 clocks after vdd reached 90%, never high before) were made
-       before that switch and have not been repeated
+     - whole circuit at tt: 0.81 uA with vddd at 0 and precharge asserted;
+       ready 282 clocks after vdd reached 90%, never high before. A switch
+       that opens the power-good divider while vddd is low met the 1 uA
+       budget on the block bench (0.34 nA at ff_hot) but made the whole
+       circuit stop at its bias enable, so it is not in the product
+       (doc/notes/power-good-divider-switch.md)
    * - DR-6
      - serious
      - The stopband measured from 1.6 times the design edge fails the ideal
