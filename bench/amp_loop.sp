@@ -114,7 +114,7 @@ xl_f4p2i u_f4p2i bin_f4p2i cm load_p2 scale=0.8
 * OUTPUT BUFFER
 * input from the ladder's node D, taken as 1 kOhm from vcm
 Rd_outv cm bin_outv 1k
-xa_outv bin_outv u_outv a_outv ib_outv vampo 0 beafil_ampout
+xa_outv bin_outv u_outv a_outv ib_outv vampo 0 beafil_ampouti
 Vinj_outv b_outv a_outv dc 0 ac 1
 Iinj_outv 0 b_outv dc 0 ac 0
 Vsns_outv b_outv u_outv 0
@@ -122,7 +122,7 @@ XCadc_outv u_outv 0 cap_cmim w={side(cadc)} l={side(cadc)} m=1
 Cw_outv u_outv 0 0.5p
 
 Rd_outi cm bin_outi 1k
-xa_outi bin_outi u_outi a_outi ib_outi vdd 0 beafil_ampout
+xa_outi bin_outi u_outi a_outi ib_outi vdd 0 beafil_ampouti
 Vinj_outi b_outi a_outi dc 0 ac 0
 Iinj_outi 0 b_outi dc 0 ac 1
 Vsns_outi b_outi u_outi 0
@@ -137,7 +137,7 @@ Rrng rngdrv bin_rng 1k
 xa_rng bin_rng u_rng u_rng ib_rng vdd 0 beafil_ampi
 XCrng u_rng cm cap_cmim w={side(1p)} l={side(1p)} m=1
 Rrngo rngdrv bin_rngo 1k
-xa_rngo bin_rngo u_rngo u_rngo ib_rngo vdd 0 beafil_ampout
+xa_rngo bin_rngo u_rngo u_rngo ib_rngo vdd 0 beafil_ampouti
 XCrngo u_rngo 0 cap_cmim w={side(cadc)} l={side(cadc)} m=1
 
 * PHASE 1 STEP

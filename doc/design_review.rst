@@ -180,7 +180,10 @@ Nothing of the revision is on transistors in the product yet.
      - fdnr_arm_test settle_const_near_e_cb; the clock-chain bench
      - charge equations: 0.115 fF for e = 0.5 % and 0.057 fF for
        e = 0.25 % (6 time constants) with 24 fF on the buffer input, against
-       0.1 fF; the clock chain is in design
+       0.1 fF. beafil_clkgeni (clkgeni_run): g1a 0.360 us at ss_cold, 6.21
+       time constants of 58 ns; every step held low with run low
+       (clkgeni_stop) at the three corners; the 45/55 clock is not met
+       (doc/notes/clock-gap-steps.md)
    * - DR-12
      - serious
      - C2 in phase 1 and CR in phase 2 return part of the buffer output to its
@@ -188,8 +191,12 @@ Nothing of the revision is on transistors in the product yet.
        input reads the wrong margin.
      - The loop is broken at u with the islands attached; the buffer has at
        least 5 MHz at ss_cold into about 20 pF.
-     - amplifier loop bench at u, both phases, both arms
-     - in design
+     - amp_loop: loops broken at u by double injection, both phases, both arms
+     - beafil_ampi: phase margin 60.6 degrees or more, gain-bandwidth
+       5.62 MHz at ss_cold with the phase-2 load (|A| f at 100 kHz; the loaded
+       unity crossing is 4.50 MHz), phase-1 residue 22 ppm at 0.7 us at
+       ss_cold (signoff sim of 6ce747f, three corners). Not yet on the
+       product
    * - DR-13
      - serious
      - The islands start anywhere, and with a buffer offset their steady state
@@ -209,13 +216,16 @@ Nothing of the revision is on transistors in the product yet.
      - Cc of about 8 pF or more; each buffer's sampled noise and its slow part
        listed in the noise bench.
      - noise bench
-     - not rebuilt for the two-island arm
+     - beafil_ampi has Cc = 8 pF, yet its sampled output noise is 40 to
+       54 uV in phase 2 and 49 to 67 uV in phase 1 (amp_loop .noise, signoff
+       sim of 6ce747f); open. The noise bench is not rebuilt
    * - DR-15
      - minor
      - VJ peaks at 1.278 times the input amplitude on arm 2.
      - The buffer range is 1.24 to 2.56 V at 3.0 V and -40 C.
-     - amplifier bench at ss_cold
-     - in design
+     - amp_loop range rows
+     - beafil_ampi follows from 0.40 to 2.99 V at ss_cold and 3.0 V (signoff
+       sim of 6ce747f); the range at speed was not checked
    * - DR-16
      - minor
      - D = Cd Cj / C2 depends on three capacitors.
@@ -259,16 +269,20 @@ transistor-level filter. Its findings and where each stands:
    * - R-4
      - Amplifier random offset 2 mV from a 20/0.5 um mirror.
      - mismatch samples; loops offset print
-     - in design
+     - beafil_ampi (mirror 64/4 um, pair 120/1.5 um): 0.82 mV sigma over 10
+       fixed-seed samples at tt, 1.1 to 1.6 mV systematic (amp_loop, signoff
+       sim of 6ce747f); not on the product
    * - R-5
      - The loops bench breaks the loop at x with a 47 pF load and an ideal
        5 uA bias.
      - loop bench at u with the islands attached
-     - in design
+     - amp_loop breaks the two-island buffer's loop at u with the islands
+       attached and the bias cell; the product's loops bench is unchanged
    * - R-6
      - Compensation reasons are wrong (11 MHz, zero near 43 MHz).
      - loops at every corner
-     - in design
+     - beafil_ampi and beafil_ampout carry reasons from their own runs;
+       doc/notes/buffer-amplifier.md
    * - R-7
      - Trim squares sized without their perimeter; CR1 and CR3 not from one
        unit.
@@ -283,7 +297,9 @@ transistor-level filter. Its findings and where each stands:
    * - R-9
      - The sequencer cannot power down with the clock stopped.
      - seq_tb stopped-clock case
-     - in design
+     - en low clears the sequence at once with the clock stopped high or low,
+       and its rise is released through the synchroniser; tests/seq/seq_tb.sv
+       passes, and reports 39 failures against the former RTL
    * - R-10
      - CI cannot close the corners: 50 minutes a run at tt, ss_cold not
        finished, ff_hot stops.
@@ -296,12 +312,18 @@ transistor-level filter. Its findings and where each stands:
    * - R-12
      - The output buffer's second stage is weaker than the FDNR buffer's.
      - pm_out, thd
-     - in design
+     - beafil_ampouti has a 68 uA output stage against the new FDNR buffer's
+       63 uA, with 76 to 80 degrees (signoff sim of 6ce747f); in the top level
+       its input capacitance at node D cost 0.15 dB of passband gain, so the
+       product keeps the former buffer until the refit
+       (doc/notes/output-buffer-input-capacitance.md)
    * - R-13
      - Phase lines without wire load, 0.05 ns edges and 104 mV overshoot; FDNR
        bias ripple 10.9 mV.
      - clock-chain bench, whole-circuit runs
-     - in design
+     - beafil_clkgeni into 2 pF and 300 um of Metal2 a phase line: edges 2.1
+       to 3.7 ns and 7.9 mV of overshoot at most (clkgeni_run); the
+       product's lines and the bias decoupling are unchanged
    * - R-14
      - The response stimulus starts at a fixed 57 us whatever the release.
      - response at every corner
@@ -310,7 +332,10 @@ transistor-level filter. Its findings and where each stands:
      - Irregular leaf cells typed out by a schematic writer, labels without
        wires.
      - the cells as schematics; xschem/gen/ removed
-     - in design
+     - beafil_ls, beafil_bias, beafil_ampi, beafil_ampouti, beafil_clkgeni and
+       the two-island cells are schematics with wires; xschem/gen/ still types
+       out the product's beafil_amp, beafil_ampout, beafil_clkgen,
+       beafil_pwrgood and beafil_phsel until the swap
 
 Third round: the offset state reached in precharge
 --------------------------------------------------

@@ -1,5 +1,5 @@
-# writes the four-capacitor FDNR's buffer schematic, which the product keeps
-# until the two-island FDNR replaces it
+# writes the product's two amplifier schematics from one device table; they
+# stay until the two-island FDNR and its buffers replace them
 #   python3 xschem/gen/amp.py
 import os
 
@@ -77,5 +77,15 @@ AMP = dict(wb=10, wt=20, ngt=2, wl=20, ngl=2, w6=200, ng6=10, ws=100, ngs=10, rz
            nsink='10x the diode, sets the falling slew into 31 pF',
            nrz='about 4k, puts the zero just past crossover',
            ncc='1.35 pF for about 6 MHz crossover')
+OUT = dict(wb=10, wt=10, ngt=1, wl=10, ngl=1, w6=140, ng6=7, ws=70, ngs=7, rzl=7.5, ccw=62, cbp='0.12p',
+           nbias='takes the 5 uA from the bias block',
+           ntail='5 uA, 1:1 with the diode',
+           nin='weak inversion for gm/Id near 20, long for gain',
+           nload='same current density as MDRIVE to avoid systematic offset',
+           ndrive='35 uA, output pole near 14 MHz with 5.5 pF',
+           nsink='7x the diode',
+           nrz='about 2k, near 1/gm of MDRIVE',
+           ncc='5.8 pF for 1.5 MHz crossover')
 if __name__ == '__main__':
     open(os.path.join(XSCHEM, 'beafil_amp.sch'), 'w').write(amp(AMP))
+    open(os.path.join(XSCHEM, 'beafil_ampout.sch'), 'w').write(amp(OUT))

@@ -17,6 +17,18 @@ circuit: the synthesis fits the drawn values with the parasitics in the
 two-phase charge equations, and the FDNRs' effective parasitics come from a
 transistor fit of each arm.
 
+The product's FDNRs are being replaced by the two-island FDNR of the
+architecture, whose admittance is exact by construction, so that a buffer
+offset, a capacitor error or the hold's kT/C no longer reaches the ladder as a
+DC current or an accumulating error. The new arm is proven in the synthesis's
+charge equations (`make fdnr`) and is on transistors as blocks: beafil_fdnri
+(switches and buffer), beafil_fdnr2i and beafil_fdnr4i (its capacitor
+arrays), beafil_fdnrctl (precharge control), the buffer beafil_ampi and the
+clock generator with the gap steps, beafil_clkgeni. The top level keeps the
+four-capacitor FDNR with beafil_amp, beafil_clkgen and beafil_phsel until the
+new arm meets its fit and its offset null is designed
+(doc/notes/fdnr-offset-state.md, doc/notes/fdnr-two-island-first-cut.md).
+
 ```
            pre                                                      ADC (clk/N,
 vin --[S]-- xin --[Cs || bleed]-- A -CR1- B -CR3- C -CR5- D --[CL || bleed]    late in p2)
