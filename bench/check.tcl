@@ -16,13 +16,14 @@ if {[catch {exec tclsh tests/run.tcl >@stdout 2>@stderr}]} {
 
 # SIGN-OFF
 # every configuration at once, each with its own share of the machine's
-# cores, so that together they load each core once: the whole-circuit runs of
-# beafil.toml take three quarters; each log is shown when all have finished
+# cores, so that together they load each core once: the four long
+# whole-circuit runs of beafil.toml take five eighths, the block benches of
+# review.toml the rest; each log is shown when all have finished
 if {[catch {exec nproc} ncores] || ![string is integer -strict $ncores] || $ncores < 1} {
     puts "cannot read the number of cores (nproc: $ncores)"
     exit 1
 }
-set review_cores [expr {max(1, $ncores/4)}]
+set review_cores [expr {max(1, (3*$ncores)/8)}]
 set cores [dict create signoff/beafil.toml [expr {max(1, $ncores - $review_cores)}] \
     signoff/review.toml $review_cores]
 puts "cores: $ncores, [dict get $cores signoff/beafil.toml] for beafil.toml and $review_cores for review.toml"

@@ -48,24 +48,51 @@ whole-circuit run ended with "timestep too small" (doc/notes/level-shifter-wire-
 so the row is not measured at that corner; "not finished in 60 min" means
 that the run reached the cap that keeps CI within its two hours, with the
 same result. The whole-circuit figures are read after the record's DC drift
-is taken out (doc/notes/response-drift.md).
+is taken out (doc/notes/response-drift.md). Since the CI run of 2a4f253 the
+product has changed in its sequencer (en powers down at once), its level
+shifter (the same devices, entered as a schematic) and its bias cell (one more
+output, for the new clock generator); rows not run again since then say so.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| main_pass | 2 kHz gain error | at most 0.3 dB | 0.235 (met; -6.304 dB) |  |  | response, CI run of 2a4f253 |
-| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | not finished in 60 min | stops at 17 us | response, CI run of 2a4f253 |
-| main_stop | attenuation at 32 kHz | at least 50 dB | 52.1 | not finished in 60 min | stops at 17 us | response, CI run of 2a4f253 |
+| main_pass | 2 kHz gain error | at most 0.3 dB | RESP_PASS |  |  | response, signoff sim of 7a3691e |
+| gain_18k | 18 kHz gain error | at most 0.3 dB | RESP_18K | not finished in 60 min | stops at 17 us | tt: signoff sim of 7a3691e; corners: CI run of 2a4f253 |
+| main_stop | attenuation at 32 kHz | at least 50 dB | RESP_STOP | not finished in 60 min | stops at 17 us | tt: signoff sim of 7a3691e; corners: CI run of 2a4f253 |
 | gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | all 5 samples stop at 8.3 us (missed) |  |  | response, CI run of 2a4f253 |
-| idd | supply current | at most 400 uA | 194.7 |  |  | response, CI run of 2a4f253 |
+| idd | supply current | at most 400 uA | RESP_IDD |  |  | response, signoff sim of 7a3691e |
 | thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -49.6 (missed) | not finished in 60 min | stops at 17 us | thd, CI run of 2a4f253 |
 | pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of 2a4f253 |
 | pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of 2a4f253 |
 | pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of 2a4f253 |
 | (DR-8) | buffer DC gain, FDNR / output | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, CI run of 2a4f253 |
-| startup | bias start-up | at most 20 us | 0.98 | 1.00 | 0.95 | bias_start, CI run of 2a4f253 |
+| startup | bias start-up | at most 20 us | 1.14 | 1.17 | 1.12 | bias_start, signoff sim of 4c210b5 |
 | dr | dynamic range estimate | at least 64 dB | 44.6 (missed) | 45.7 | 43.8 | noise, CI run of 2a4f253 |
-| seq_reset | unknown outputs after reset | 0 | 0 |  |  | seq_reset, CI run of 2a4f253 |
+| seq_reset | unknown outputs after reset | 0 | 0 |  |  | seq_reset, own tests of 7a3691e |
 | model_*, model_agree, seq_bench, seq_flow rows |  |  | not built |  |  |  |
+
+The two-island FDNR and its blocks, on their own benches (signoff/review.toml):
+
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| FDNR2 constant term | within 0.1 fF | -11.82 (missed) | -10.38 (missed) | -10.28 (missed) | fdnri_block, signoff sim of the cells and deck of 7a3691e |
+| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.521 / 0.269 / 0.160 | 0.628 / 0.322 / 0.191 | 0.018 / 0.009 / 0.006 | fdnri_block, signoff sim of the cells and deck of 7a3691e |
+| FDNR2 zero radius | at least 0.999 | 1.00034 | 1.00041 | 0.99999 | fdnri_block, signoff sim of the cells and deck of 7a3691e |
+| FDNR4 constant term | within 0.1 fF | -8.22 (missed) | -15.33 (missed) | -4.59 (missed) | fdnri_block, signoff sim of the cells and deck of 7a3691e |
+| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.105 / 0.054 / 0.032 | 0.390 / 0.205 / 0.122 | 1.350 / 0.686 / 0.406 | fdnri_block, signoff sim of the cells and deck of 7a3691e |
+| FDNR4 zero radius | at least 0.999 | 1.00007 | 1.00026 | 0.99914 | fdnri_block, signoff sim of the cells and deck of 7a3691e |
+| beafil_ampi phase margin, worst phase and arm | at least 55 deg | 62.5 | 64.6 | 60.6 | amp_loop, signoff sim of 6ce747f |
+| beafil_ampi gain-bandwidth, phase-2 load | at least 5 MHz | 6.71 | 5.62 | 8.25 | amp_loop, signoff sim of 6ce747f |
+| beafil_ampi sampled noise, phase 2 (arm 2) | about 30 uV | 47.0 | 39.6 | 54.2 | amp_loop, signoff sim of 6ce747f |
+| beafil_clkgeni p1 / p2 | at least 0.7 us | 0.788 / 0.785 | 0.717 / 0.715 | 0.843 / 0.839 | clkgeni_run, signoff sim of b410958 |
+| beafil_clkgeni g1a | 6 buffer time constants at ss_cold | 0.267 us | 0.360 us (6.21) | 0.196 us | clkgeni_run, signoff sim of b410958 |
+
+The charge equations of the two-island arm (`make fdnr`, tests/fdnr_arm_test.tcl)
+give no constant term and a zero radius of 1 for any capacitor error, no DC
+current for a buffer offset without strays, 4e-5 fF and a loss of 9.2e-4 at
+half the edge for 24 fF on the buffer input, and for the whole ladder at the
+first-cut values -6.143 dB at 2 kHz, -6.323 dB at 18 kHz and 51.27 dB from
+32 kHz. The stray on C2's top plate and the buffer offset's start are the open
+points there (design review, third round).
 
 The synthesis (`make synth`) gives, with the predistortion from the transistor
 fit of both FDNRs with the product's clock chain: -6.069 dB at 2 kHz and
@@ -73,13 +100,15 @@ fit of both FDNRs with the product's clock chain: -6.069 dB at 2 kHz and
 33.29 kHz), the edge at 19.80 kHz and at least 51.34 dB from 32 kHz to
 250 kHz. Without the predistortion the same drawn values give -7.108 dB at
 2 kHz, arm zeros at 0.99557 and 0.99468 and no passband edge within 0.25 dB of
-the design gain. The review's own rows (signoff/review.toml, CI run of 2a4f253) hold the FDNR
-fit, the clock generator, the phase selector and power-good;
-doc/design_review.rst has their results.
+the design gain. The review's own rows (signoff/review.toml) hold the FDNR
+fit, the clock generators, the phase selector, power-good, the new buffers and
+the two-island FDNR's block fit; doc/design_review.rst has their results.
 
 Every block is transistors from xschem, with junction areas on every MOS and
 estimated wire and bottom-plate loads. The whole circuit filters on
-transistors at tt with its 2 kHz gain within the limit. Open: the
+transistors at tt with its 2 kHz gain within the limit. Open: the two-island
+FDNR's block fit (its constant term) and its offset null, then the swap, and
+in the product the
 whole-circuit runs stop at ff_hot and in the mismatch samples, THD is 10 dB
 short, the FDNRs' hold-node noise holds the dynamic range near 45 dB, and a
 whole-circuit run takes about 50 minutes at tt and over 60 at ss_cold in CI
@@ -114,7 +143,8 @@ Two commands do everything on a fresh machine with the tools below:
   configuration in signoff/, then prints signoff/pending and the wall time.
   `.ci/run` installs what is missing and calls it.
 
-Other targets: `make synth` prints the synthesis, `make synth-write` rewrites
+Other targets: `make synth` prints the synthesis, `make fdnr` prints the
+two-island FDNR arm and its ladder in the charge equations, `make synth-write` rewrites
 the capacitor table and the netlists typed out from it, `make predistort` fits
 the FDNRs on transistors and predistorts for them, and `make review` runs the
 whole-circuit review cases that are too long for CI.
@@ -132,8 +162,8 @@ whole-circuit review cases that are too long for CI.
 
 | Folder | Contents |
 |---|---|
-| synth/ | charge equations, fit and predistortion; beafil_caps.tcl and beafil_fdnr_measured.tcl are generated |
-| xschem/ | one schematic a leaf cell; the FDNRs and several cells are typed out by the scripts beside them (gen_fdnr.tcl, gen/), which say so in the schematic |
+| synth/ | charge equations, fit and predistortion; the phase-by-phase solver and the two-island arm (sc_phase.tcl, fdnr_arm.tcl, fdnr_ladder.tcl); beafil_caps.tcl and beafil_fdnr_measured.tcl are generated |
+| xschem/ | one schematic a leaf cell; the capacitor arrays of both FDNRs are typed out by gen_fdnr.tcl and gen_fdnri.tcl, and the product's beafil_amp, beafil_ampout, beafil_clkgen, beafil_pwrgood and beafil_phsel still by the scripts of gen/, which say so in the schematic |
 | spice/ | beafil_ladder.spice (typed out by gen_ladder.tcl) and the top level beafil.spice |
 | rtl/ | beafil_seq, the sequencer |
 | bench/ | benches, their post-processing and the CI driver |
