@@ -51,40 +51,44 @@ same result. The whole-circuit figures are read after the record's DC drift
 is taken out (doc/notes/response-drift.md). Since the CI run of 2a4f253 the
 product has changed in its sequencer (en powers down at once), its level
 shifter (the same devices, entered as a schematic) and its bias cell (one more
-output, for the new clock generator); rows not run again since then say so.
+output, for the new clock generator).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| main_pass | 2 kHz gain error | at most 0.3 dB | RESP_PASS |  |  | response, signoff sim of 7a3691e |
-| gain_18k | 18 kHz gain error | at most 0.3 dB | RESP_18K | not finished in 60 min | stops at 17 us | tt: signoff sim of 7a3691e; corners: CI run of 2a4f253 |
-| main_stop | attenuation at 32 kHz | at least 50 dB | RESP_STOP | not finished in 60 min | stops at 17 us | tt: signoff sim of 7a3691e; corners: CI run of 2a4f253 |
-| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | all 5 samples stop at 8.3 us (missed) |  |  | response, CI run of 2a4f253 |
-| idd | supply current | at most 400 uA | RESP_IDD |  |  | response, signoff sim of 7a3691e |
-| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -49.6 (missed) | not finished in 60 min | stops at 17 us | thd, CI run of 2a4f253 |
-| pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of 2a4f253 |
-| pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of 2a4f253 |
-| pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of 2a4f253 |
+| main_pass | 2 kHz gain error | at most 0.3 dB | 0.236 (met; -6.305 dB) |  |  | response, CI run of 76b0675 |
+| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | stops at 1.9 us | stops at 17 us | response, CI run of 76b0675 |
+| main_stop | attenuation at 32 kHz | at least 50 dB | 52.1 | stops at 1.9 us | stops at 17 us | response, CI run of 76b0675 |
+| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | 4 samples stop, the fifth rails (68.9 dB; missed) |  |  | response, CI run of 76b0675 |
+| idd | supply current | at most 400 uA | 194.7 |  |  | response, CI run of 76b0675 |
+| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -49.6 (missed) | stops at 1.9 us | stops at 17 us | thd, CI run of 76b0675 |
+| pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of 76b0675 |
+| pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of 76b0675 |
+| pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of 76b0675 |
 | (DR-8) | buffer DC gain, FDNR / output | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, CI run of 2a4f253 |
-| startup | bias start-up | at most 20 us | 1.14 | 1.17 | 1.12 | bias_start, signoff sim of 4c210b5 |
-| dr | dynamic range estimate | at least 64 dB | 44.6 (missed) | 45.7 | 43.8 | noise, CI run of 2a4f253 |
-| seq_reset | unknown outputs after reset | 0 | 0 |  |  | seq_reset, own tests of 7a3691e |
+| startup | bias start-up | at most 20 us | 1.14 | 1.17 | 1.12 | bias_start, CI run of 76b0675 |
+| dr | dynamic range estimate | at least 64 dB | 44.6 (missed) | 45.7 | 43.8 | noise, CI run of 76b0675 |
+| seq_reset | unknown outputs after reset | 0 | 0 |  |  | seq_reset, CI run of 76b0675 |
 | model_*, model_agree, seq_bench, seq_flow rows |  |  | not built |  |  |  |
 
 The two-island FDNR and its blocks, on their own benches (signoff/review.toml):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| FDNR2 constant term | within 0.1 fF | -11.82 (missed) | -10.38 (missed) | -10.28 (missed) | fdnri_block, signoff sim of the cells and deck of 7a3691e |
-| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.521 / 0.269 / 0.160 | 0.628 / 0.322 / 0.191 | 0.018 / 0.009 / 0.006 | fdnri_block, signoff sim of the cells and deck of 7a3691e |
-| FDNR2 zero radius | at least 0.999 | 1.00034 | 1.00041 | 0.99999 | fdnri_block, signoff sim of the cells and deck of 7a3691e |
-| FDNR4 constant term | within 0.1 fF | -8.22 (missed) | -15.33 (missed) | -4.59 (missed) | fdnri_block, signoff sim of the cells and deck of 7a3691e |
-| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.105 / 0.054 / 0.032 | 0.390 / 0.205 / 0.122 | 1.350 / 0.686 / 0.406 | fdnri_block, signoff sim of the cells and deck of 7a3691e |
-| FDNR4 zero radius | at least 0.999 | 1.00007 | 1.00026 | 0.99914 | fdnri_block, signoff sim of the cells and deck of 7a3691e |
+| FDNR2 constant term | within 0.1 fF | -11.82 (missed) | -10.38 (missed) | -10.28 (missed) | fdnri_block, CI run of 76b0675 |
+| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.521 / 0.269 / 0.160 | 0.628 / 0.322 / 0.191 | 0.018 / 0.009 / 0.006 | fdnri_block, CI run of 76b0675 |
+| FDNR2 zero radius | at least 0.999 | 1.00034 | 1.00041 | 0.99999 | fdnri_block, CI run of 76b0675 |
+| FDNR4 constant term | within 0.1 fF | -8.22 (missed) | -15.33 (missed) | -4.59 (missed) | fdnri_block, CI run of 76b0675 |
+| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.105 / 0.054 / 0.032 | 0.390 / 0.205 / 0.122 | 1.350 / 0.686 / 0.406 | fdnri_block, CI run of 76b0675 |
+| FDNR4 zero radius | at least 0.999 | 1.00007 | 1.00026 | 0.99914 | fdnri_block, CI run of 76b0675 |
 | beafil_ampi phase margin, worst phase and arm | at least 55 deg | 62.5 | 64.6 | 60.6 | amp_loop, signoff sim of 6ce747f |
 | beafil_ampi gain-bandwidth, phase-2 load | at least 5 MHz | 6.71 | 5.62 | 8.25 | amp_loop, signoff sim of 6ce747f |
 | beafil_ampi sampled noise, phase 2 (arm 2) | about 30 uV | 47.0 | 39.6 | 54.2 | amp_loop, signoff sim of 6ce747f |
 | beafil_clkgeni p1 / p2 | at least 0.7 us | 0.788 / 0.785 | 0.717 / 0.715 | 0.843 / 0.839 | clkgeni_run, signoff sim of b410958 |
 | beafil_clkgeni g1a | 6 buffer time constants at ss_cold | 0.267 us | 0.360 us (6.21) | 0.196 us | clkgeni_run, signoff sim of b410958 |
+
+Losses above 0.2 % are missed. The review rows of these blocks ran again in the
+CI run of 76b0675, with the verdict SIGNOFF OPEN for both configurations in
+57 minutes on 8 cores; their misses stand in signoff/pending.
 
 The charge equations of the two-island arm (`make fdnr`, tests/fdnr_arm_test.tcl)
 give no constant term and a zero radius of 1 for any capacitor error, no DC
@@ -109,10 +113,11 @@ estimated wire and bottom-plate loads. The whole circuit filters on
 transistors at tt with its 2 kHz gain within the limit. Open: the two-island
 FDNR's block fit (its constant term) and its offset null, then the swap, and
 in the product the
-whole-circuit runs stop at ff_hot and in the mismatch samples, THD is 10 dB
+whole-circuit runs stop at ss_cold, ff_hot and in the mismatch samples, THD is 10 dB
 short, the FDNRs' hold-node noise holds the dynamic range near 45 dB, and a
-whole-circuit run takes about 50 minutes at tt and over 60 at ss_cold in CI
-(doc/notes/whole-circuit-runtime.md).
+whole-circuit run takes about 50 minutes at tt (doc/notes/whole-circuit-runtime.md).
+CI took 57 minutes on 8 cores (CI run of 76b0675); a 2-core machine would not
+finish it within 120 minutes.
 The rows that are not met, and every part not built yet, are listed in
 signoff/pending with their reasons and best figures.
 
