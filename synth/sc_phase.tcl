@@ -39,13 +39,15 @@ proc scp::matmul {a b} {
     return $out
 }
 
-proc scp::matadd {a b {scale 1.0}} {
+proc scp::matadd {a b} {
     set out {}
-    foreach ra $a rb $b {
-        set r {}
-        foreach x $ra y $rb { lappend r [expr {$x + $scale*$y}] }
-        lappend out $r
-    }
+    foreach ra $a rb $b { lappend out [vecadd $ra $rb] }
+    return $out
+}
+
+proc scp::vecadd {a b} {
+    set out {}
+    foreach x $a y $b { lappend out [expr {$x + $y}] }
     return $out
 }
 
@@ -63,12 +65,6 @@ proc scp::dot {a b} {
     set s 0.0
     foreach x $a y $b { set s [expr {$s + $x*$y}] }
     return $s
-}
-
-proc scp::column {m j} {
-    set out {}
-    foreach row $m { lappend out [lindex $row $j] }
-    return $out
 }
 
 # Inverse by Gauss-Jordan with partial pivoting; a singular set of equations
@@ -323,7 +319,6 @@ proc scp::plate_weights {net map node} {
 }
 
 # COMPLEX VECTORS
-proc scp::cvec {v} { set out {}; foreach x $v { lappend out [list $x 0.0] }; return $out }
 proc scp::cdot {w v} {
     set s {0.0 0.0}
     foreach x $w y $v { set s [sc::cadd $s [sc::cscale $y $x]] }
@@ -420,11 +415,10 @@ proc scp::run {net per x0 u periods node stepindex} {
         if {$stepindex == 0} {
             set before $x
         } else {
-            set before [matadd [list [matvec $Phik $x]] [list [matvec $Gamk $u]]]
-            set before [lindex $before 0]
+            set before [vecadd [matvec $Phik $x] [matvec $Gamk $u]]
         }
         lappend out [expr {[dot $nx $before] + $nu}]
-        set x [lindex [matadd [list [matvec $Phi $x]] [list $drive]] 0]
+        set x [vecadd [matvec $Phi $x] $drive]
     }
     return $out
 }
@@ -435,9 +429,7 @@ proc scp::advance {per x0 u periods} {
     set drive [matvec [dict get $per Gam] $u]
     set x $x0
     for {set n 0} {$n < $periods} {incr n} {
-        set next {}
-        foreach a [matvec $Phi $x] b $drive { lappend next [expr {$a + $b}] }
-        set x $next
+        set x [vecadd [matvec $Phi $x] $drive]
     }
     return $x
 }
@@ -464,8 +456,7 @@ proc scp::sequence {net per x0 inputs node stepindex} {
             if {$k == $stepindex} {
                 lappend volts [expr {[dot $nx $x] + [dot $nu $u]}]
             }
-            set next {}
-            foreach a [matvec $Ax $x] b [matvec $Au $u] { lappend next [expr {$a + $b}] }
+            set next [vecadd [matvec $Ax $x] [matvec $Au $u]]
             set q [expr {$q + [dot $w $next] - [dot $w $x]}]
             set x $next
             incr k
