@@ -308,7 +308,10 @@ transistor-level filter. Its findings and where each stands:
    * - R-11
      - Stopband measured at 32 kHz only.
      - stopband tones, rows of our own
-     - open
+     - the response record carries 40 and 100 kHz tones of 0.125 Vpp beside
+       the three 0.25 Vpp tones, 1.0 Vpp in all, and the rows stop_40k and
+       stop_100k hold them at 50 dB (52.17 and 51.44 dB at tt, signoff sim
+       of 4d2c37e); not measured where the run stops
    * - R-12
      - The output buffer's second stage is weaker than the FDNR buffer's.
      - pm_out, thd
@@ -327,7 +330,10 @@ transistor-level filter. Its findings and where each stands:
    * - R-14
      - The response stimulus starts at a fixed 57 us whatever the release.
      - response at every corner
-     - open
+     - the tones start where pre_nh rises in the run, held on a bench node
+       that the record carries; response_post.tcl fails a record in which it
+       still moves or that starts less than 430 us after it (57.005 us at tt,
+       signoff sim of 4d2c37e); not measured where the run stops
    * - R-15
      - Irregular leaf cells typed out by a schematic writer, labels without
        wires.

@@ -58,6 +58,8 @@ output, for the new clock generator).
 | main_pass | 2 kHz gain error | at most 0.3 dB | 0.236 (met; -6.305 dB) |  |  | response, CI run of 76b0675 |
 | gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | stops at 1.9 us | stops at 17 us | response, CI run of 76b0675 |
 | main_stop | attenuation at 32 kHz | at least 50 dB | 52.1 | stops at 1.9 us | stops at 17 us | response, CI run of 76b0675 |
+| stop_40k | attenuation at 40 kHz | at least 50 dB | 52.17 | stops at 1.9 us | stops at 17 us | response, signoff sim of 4d2c37e |
+| stop_100k | attenuation at 100 kHz | at least 50 dB | 51.44 | stops at 1.9 us | stops at 17 us | response, signoff sim of 4d2c37e |
 | gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | 4 samples stop, the fifth rails (68.9 dB; missed) |  |  | response, CI run of 76b0675 |
 | idd | supply current | at most 400 uA | 194.7 |  |  | response, CI run of 76b0675 |
 | thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -49.6 (missed) | stops at 1.9 us | stops at 17 us | thd, CI run of 76b0675 |
