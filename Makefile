@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist synth synth-write fdnr predistort bench review test check clean
+.PHONY: all netlist synth synth-write fdnr predistort bench review crossings test check clean
 
 all: netlist seq
 
@@ -58,6 +58,12 @@ review: netlist seq
 	signoff sim bench/review.toml review_release --corner tt
 	signoff sim bench/review.toml review_supply_a --corner tt
 	signoff sim bench/review.toml review_supply_b --corner tt
+
+# each block's shortest bench at the crossing corners, outside CI; signoff's
+# verdict is left to the table, which counts a bench that stopped as missed
+crossings: netlist
+	signoff run -j 2 --out build/crossings bench/crossings.toml 2>&1 | tee build/crossings.log
+	tclsh bench/crossings_table.tcl build/crossings/report.json bench/crossings.toml
 
 # the project's own tests
 test: netlist seq

@@ -27,8 +27,8 @@ Xpg_off 0 force_off rstn_off vdd_off 0 beafil_pwrgood
 set num_threads=1
 save v(vdd) v(vddd) v(in) v(out) v(outb) v(force) v(rstn) v(force_off)
 + v(xls.latch) v(xls.latchb) v(xls.foot) v(xls.inb) v(xls.forceb)
-+ v(xpg.top) v(xpg.upper) v(xpg.tap) v(xpg.lower) v(xpg.vdd_low) v(xpg.vddd_low) v(xpg.release) v(xpg.fault)
-+ v(xpg_off.tap) v(xpg_off.vdd_low) v(xpg_off.vddd_low) v(xpg_off.top)
++ v(xpg.upper) v(xpg.tap) v(xpg.lower) v(xpg.vdd_low) v(xpg.vddd_low) v(xpg.release) v(xpg.fault)
++ v(xpg_off.tap) v(xpg_off.vdd_low) v(xpg_off.vddd_low)
 + i(Vmeas_pg) i(Vmeas_ls) i(Vmeasd_ls) i(Vdd_off)
 + @n.xpg.xmpdet.nsg13_hv_pmos[ids] @n.xpg.xmpddd.nsg13_hv_pmos[ids]
 run
@@ -63,12 +63,12 @@ meas tran i_hi avg i(Vmeas_ls) from=40u to=48u
 meas tran id_hi avg i(Vmeasd_ls) from=40u to=48u
 meas tran i_lo avg i(Vmeas_ls) from=60u to=68u
 meas tran id_lo avg i(Vmeasd_ls) from=60u to=68u
-let failed = failed + (i_hi lt -1) + (id_hi lt -1) + (i_lo lt -1) + (id_lo lt -1)
+let failed = failed + (i_hi le -1) + (id_hi le -1) + (i_lo le -1) + (id_lo le -1)
 let ls_idd_in_high_pa = (i_hi + id_hi)*1e12
 let ls_idd_in_low_pa = (i_lo + id_lo)*1e12
 let q = -1
 meas tran q integ i(Vmeas_ls) from=29.9u to=30.5u
-let failed = failed + (q lt -1)
+let failed = failed + (q le -1)
 let ls_charge_in_rise_fc = q*1e15
 let ls_latch_in_high_v = -1
 let ls_latchb_in_high_v = -1
@@ -82,8 +82,8 @@ meas tran ls_foot_in_high_v find v(xls.foot) at=45u
 meas tran ls_latch_in_low_v find v(xls.latch) at=65u
 meas tran ls_latchb_in_low_v find v(xls.latchb) at=65u
 meas tran ls_foot_in_low_v find v(xls.foot) at=65u
-let failed = failed + (ls_latch_in_high_v lt -1) + (ls_latchb_in_high_v lt -1) + (ls_foot_in_high_v lt -1)
-let failed = failed + (ls_latch_in_low_v lt -1) + (ls_latchb_in_low_v lt -1) + (ls_foot_in_low_v lt -1)
+let failed = failed + (ls_latch_in_high_v le -1) + (ls_latchb_in_high_v le -1) + (ls_foot_in_high_v le -1)
+let failed = failed + (ls_latch_in_low_v le -1) + (ls_latchb_in_low_v le -1) + (ls_foot_in_low_v le -1)
 
 * POWER-GOOD, VDDD PRESENT
 let i_pg = -1
@@ -92,11 +92,10 @@ let i_ddd = -1
 meas tran i_pg avg i(Vmeas_pg) from=60u to=68u
 meas tran i_det avg @n.xpg.xmpdet.nsg13_hv_pmos[ids] from=60u to=68u
 meas tran i_ddd avg @n.xpg.xmpddd.nsg13_hv_pmos[ids] from=60u to=68u
-let failed = failed + (i_pg lt -1) + (i_det lt -1) + (i_ddd lt -1)
+let failed = failed + (i_pg le -1) + (i_det le -1) + (i_ddd le -1)
 let pg_idd_ua = i_pg*1e6
 let pg_mpdet_ua = abs(i_det)*1e6
 let pg_mpddd_ua = abs(i_ddd)*1e6
-let pg_top_v = -1
 let pg_upper_v = -1
 let pg_tap_v = -1
 let pg_lower_v = -1
@@ -105,7 +104,6 @@ let pg_vddd_low_v = -1
 let pg_release_v = -1
 let pg_force_v = -1
 let pg_rstn_v = -1
-meas tran pg_top_v find v(xpg.top) at=65u
 meas tran pg_upper_v find v(xpg.upper) at=65u
 meas tran pg_tap_v find v(xpg.tap) at=65u
 meas tran pg_lower_v find v(xpg.lower) at=65u
@@ -114,29 +112,27 @@ meas tran pg_vddd_low_v find v(xpg.vddd_low) at=65u
 meas tran pg_release_v find v(xpg.release) at=65u
 meas tran pg_force_v find v(force) at=65u
 meas tran pg_rstn_v find v(rstn) at=65u
-let failed = failed + (pg_top_v lt -1) + (pg_upper_v lt -1) + (pg_tap_v lt -1) + (pg_lower_v lt -1)
-let failed = failed + (pg_vdd_low_v lt -1) + (pg_vddd_low_v lt -1) + (pg_release_v lt -1)
-let failed = failed + (pg_force_v lt -1) + (pg_rstn_v lt -1)
+let failed = failed + (pg_upper_v le -1) + (pg_tap_v le -1) + (pg_lower_v le -1)
+let failed = failed + (pg_vdd_low_v le -1) + (pg_vddd_low_v le -1) + (pg_release_v le -1)
+let failed = failed + (pg_force_v le -1) + (pg_rstn_v le -1)
 * the rest of the block is static CMOS and draws leakage only
 let pg_divider_ua = pg_idd_ua - pg_mpdet_ua - pg_mpddd_ua
 
 * POWER-GOOD, VDDD ABSENT
 let i_off = -1
 meas tran i_off avg i(Vdd_off) from=60u to=68u
-let failed = failed + (i_off lt -1)
+let failed = failed + (i_off le -1)
 let pg_off_idd_pa = -i_off*1e12
-let pg_off_top_v = -1
 let pg_off_tap_v = -1
 let pg_off_vdd_low_v = -1
 let pg_off_vddd_low_v = -1
 let pg_off_force_v = -1
-meas tran pg_off_top_v find v(xpg_off.top) at=65u
 meas tran pg_off_tap_v find v(xpg_off.tap) at=65u
 meas tran pg_off_vdd_low_v find v(xpg_off.vdd_low) at=65u
 meas tran pg_off_vddd_low_v find v(xpg_off.vddd_low) at=65u
 meas tran pg_off_force_v find v(force_off) at=65u
-let failed = failed + (pg_off_top_v lt -1) + (pg_off_tap_v lt -1) + (pg_off_vdd_low_v lt -1)
-let failed = failed + (pg_off_vddd_low_v lt -1) + (pg_off_force_v lt -1)
+let failed = failed + (pg_off_tap_v le -1) + (pg_off_vdd_low_v le -1)
+let failed = failed + (pg_off_vddd_low_v le -1) + (pg_off_force_v le -1)
 
 if failed > 0
   echo "error: $&failed measures found no point"
@@ -159,7 +155,6 @@ echo "pg_idd_ua = $&pg_idd_ua"
 echo "pg_mpdet_ua = $&pg_mpdet_ua"
 echo "pg_mpddd_ua = $&pg_mpddd_ua"
 echo "pg_divider_ua = $&pg_divider_ua"
-echo "pg_top_v = $&pg_top_v"
 echo "pg_upper_v = $&pg_upper_v"
 echo "pg_tap_v = $&pg_tap_v"
 echo "pg_lower_v = $&pg_lower_v"
@@ -169,7 +164,6 @@ echo "pg_release_v = $&pg_release_v"
 echo "pg_force_v = $&pg_force_v"
 echo "pg_rstn_v = $&pg_rstn_v"
 echo "pg_off_idd_pa = $&pg_off_idd_pa"
-echo "pg_off_top_v = $&pg_off_top_v"
 echo "pg_off_tap_v = $&pg_off_tap_v"
 echo "pg_off_vdd_low_v = $&pg_off_vdd_low_v"
 echo "pg_off_vddd_low_v = $&pg_off_vddd_low_v"
