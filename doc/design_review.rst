@@ -397,3 +397,180 @@ periods, an incomplete tie of J, the common mode 50 mV off vcm with the tone at
 the input's peak (0.24 mV), the island swing (I moves at most 0.31 V per volt
 of input), the rejection of the g1a null (loss about 19 e h, kT/C 11.6 dB over
 the transfer capacitors on arm 2), and the sequencer's counts.
+
+Crossing corners
+----------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specified ranges allow, with the same limits as the review and specification
+rows and two rows of our own on ls_pwrgood_op (`make crossings`,
+bench/crossings.toml). The corners are ss MOS at -40 C
+and ff MOS at 85 C, both at 3.0 V with typical passives (ss_cold_3v0,
+ff_hot_3v0), and at 27 C and 3.3 V the slow MOS with bcs resistors and
+capacitors (ss_bcs_rc) and the fast MOS with wcs ones (ff_wcs_rc). vddd is
+1.08 V at 3.0 V and 1.2 V at 3.3 V, vcm 1.9 V. The whole-circuit runs, the
+FDNR fits and the mismatch and typical-only rows are left out.
+
+The run is the command of `make crossings` (signoff run with two cores) on
+branch wip_cross at 40ed8fe with the configuration and benches of a981e08,
+except for the ls_pwrgood_op mend below, which came after it. ls_pwrgood_op
+stopped at every corner on a probe of a node that the product's power-good
+cell does not have (doc/notes/crossings-ls-pwrgood-bench.md). The bench was
+mended and rerun alone at a981e08 (signoff sim, four corners), and its figures
+below are from that rerun. Figures come from the schematic. A cell shows the
+worst value of the block's rows at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 22 10 10 10 10 12 8
+
+   * - Block
+     - Bench
+     - Figure
+     - ss_cold_3v0
+     - ff_hot_3v0
+     - ss_bcs_rc
+     - ff_wcs_rc
+     - Limit
+     - Result
+   * - beafil_amp, beafil_ampout
+     - loops
+     - phase margin, FDNR2 / FDNR4 / output (deg)
+     - 68.1 / 70.1 / 84.3
+     - 57.1 / 59.0 / 83.1
+     - 59.1 / 60.9 / 82.7
+     - 55.6 / 57.8 / 84.6
+     - at least 55
+     - met
+   * - beafil_ampi, beafil_ampouti
+     - amp_loop
+     - least phase margin of the five loops (deg)
+     - 63.3
+     - 61.8
+     - 60.9
+     - 63.9
+     - at least 55
+     - met
+   * - beafil_ampi
+     - amp_loop
+     - gain-bandwidth (MHz), DC gain (dB)
+     - 6.80, 89.0
+     - 6.49, 88.6
+     - 8.18, 89.4
+     - 5.61, 89.7
+     - 5 MHz, 74 dB
+     - met
+   * - beafil_ampi
+     - amp_loop
+     - phase 1 residue (ppm)
+     - 24
+     - 32
+     - 22
+     - 24
+     - at most 200
+     - met
+   * - beafil_ampi, beafil_ampouti
+     - amp_loop
+     - follower range, FDNR / output buffer (V)
+     - 0.42-2.99 / 0.24-2.98
+     - 0.32-2.98 / 0.03-2.97
+     - 0.45-3.28 / 0.18-3.28
+     - 0.30-3.29 / 0.07-3.28
+     - 1.24-2.56 / 1.65-2.15
+     - met
+   * - beafil_bias
+     - bias_start
+     - start-up (us)
+     - 1.14
+     - 1.31
+     - 1.14
+     - 1.12
+     - at most 20
+     - met
+   * - beafil_clkgen
+     - clkgen_stop
+     - phases with run low, clock stopped high and low
+     - 0 V / vdd
+     - 0 V / vdd
+     - 0 V / vdd
+     - 0 V / vdd
+     - 0.1 V, 2.9 V
+     - met
+   * - beafil_clkgen
+     - clkgen_run
+     - non-overlap (ns), shorter phase (us), slowest edge (ns)
+     - 24.2, 0.971, 3.71
+     - 31.8, 0.964, 3.51
+     - 25.1, 0.970, 3.96
+     - 25.3, 0.971, 2.85
+     - 10-50, 0.9, 5
+     - met
+   * - beafil_phsel
+     - phsel_run
+     - alternation, non-overlap (ns), slowest edge (ns)
+     - 1, 25.6, 1.92
+     - 1, 33.0, 1.64
+     - 1, 26.7, 2.01
+     - 1, 26.2, 1.37
+     - 1, 5, 5
+     - met
+   * - beafil_ls, beafil_pwrgood
+     - supply_order_blocks
+     - supply current with vddd at 0 (uA); force, rstn and shifter levels
+     - 0.71
+     - 0.70
+     - 0.88
+     - 0.75
+     - 1 uA; 0.1 V, 2.9 V
+     - met
+   * - beafil_ls, beafil_pwrgood
+     - ls_pwrgood_op (rerun)
+     - force (V), rstn (V) with both supplies up
+     - 0.00, 1.08
+     - 0.00, 1.08
+     - 0.00, 1.20
+     - 0.00, 1.20
+     - 0.1 V, 0.97 V
+     - met
+   * - beafil_clkgeni
+     - clkgeni_stop
+     - steps and complements with run low
+     - 0 V / vdd
+     - 0 V / vdd
+     - 0 V / vdd
+     - 0 V / vdd
+     - 0.1 V, 2.9 V
+     - met
+   * - beafil_clkgeni
+     - clkgeni_run
+     - shorter phase (us), g1b/g2b (ns), non-overlap (ns), edges (ns)
+     - 0.771, 40, 14.1-14.8, 2.29-3.67
+     - 0.821, 31, 11.5-11.9, 2.39-3.08
+     - 0.830, 29, 10.3-10.9, 2.48-3.85
+     - 0.732, 48, 17.7-18.2, 1.98-2.54
+     - 0.7, 25-75, 10-50, 0.5-5
+     - met
+   * - beafil_clkgeni
+     - clkgeni_run
+     - G1a in buffer time constants of 58 ns (clki_g1a_tau)
+     - 4.92 (0.285 us)
+     - (3.77)
+     - (3.53)
+     - (5.84)
+     - at least 6, slow cold only
+     - missed
+
+Every row ran at every corner. The one miss is clki_g1a_tau at ss_cold_3v0,
+and the figures in parentheses, which no row judges, show that G1a falls
+short of 6 buffer time constants at every crossing when the time constant is
+scaled with the buffer's own gain-bandwidth there, by most at ff_hot_3v0
+(about 4.4). It is listed as crossings_clkgeni_g1a and explained in
+doc/notes/crossings-g1a-tracking.md. beafil_clkgeni is not in the product, so
+no product cell was changed. Two observations that are not misses:
+
+- The product's FDNR buffers keep only 0.6 degrees of margin at ff_wcs_rc
+  (pm_fdnr2 55.6), measured with the loops bench's extra store, as for the
+  pending pm_fdnr2 row at ff_hot.
+- amp_loop took 29 minutes at ff_hot_3v0 against about a minute elsewhere,
+  because every point of its DC range sweep converged only by source
+  stepping.

@@ -151,8 +151,10 @@ Two commands do everything on a fresh machine with the tools below:
 Other targets: `make synth` prints the synthesis, `make fdnr` prints the
 two-island FDNR arm and its ladder in the charge equations, `make synth-write` rewrites
 the capacitor table and the netlists typed out from it, `make predistort` fits
-the FDNRs on transistors and predistorts for them, and `make review` runs the
-whole-circuit review cases that are too long for CI.
+the FDNRs on transistors and predistorts for them, `make review` runs the
+whole-circuit review cases that are too long for CI, and `make crossings` runs
+each block's shortest bench at the crossing corners (about 50 minutes on two
+cores) and prints their table.
 
 ## Tools
 
