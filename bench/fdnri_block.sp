@@ -75,14 +75,26 @@ vm2 src n2m 0
 vm4 src n4m 0
 r2 n2m n2 100
 r4 n4m n4 100
+
+* CHARGE METERS
+* Each meter current is integrated by the simulator on a 10 pF capacitor.
+* integ() over the saved points missed about 2 % of the charge at the switch
+* edges, which read as several tenths of a percent of loss on the arm.
+fq2 0 qm2 vm2 1
+cq2 qm2 0 10p
+rq2 qm2 0 1e15
+fq4 0 qm4 vm4 1
+cq4 qm4 0 10p
+rq4 qm4 0 1e15
+
 x2 n2 ib2 vcm p1 p1b p2 p2b g1a g1ab g1b g1bb g2b g2bb irs irsb jrs jrsb vdd vss beafil_fdnr2i
 x4 n4 ib4 vcm p1 p1b p2 p2b g1a g1ab g1b g1bb g2b g2bb irs irsb jrs jrsb vdd vss beafil_fdnr4i
 
 .control
 set num_threads=1
 tran 10n 700u 0 10n
-let q2 = integ(i(vm2))
-let q4 = integ(i(vm4))
+let q2 = 10p*v(qm2)
+let q4 = 10p*v(qm4)
 linearize v(p1) v(n2) v(x2.u) q2 v(n4) v(x4.u) q4
 wrdata fdnri_fit.txt v(p1) v(n2) v(x2.u) q2 v(n4) v(x4.u) q4
 .endc
