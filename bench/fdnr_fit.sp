@@ -50,12 +50,17 @@ r4 n4m n4 100
 * Each meter current is integrated by the simulator on a 10 pF capacitor.
 * integ() over the saved points missed about 2 % of the charge at the switch
 * edges, which read as several tenths of a percent of loss on the arm.
+* A switch holds each meter at zero through the operating point and opens at
+* 10 ns; a resistor there would hold the meter at the operating point's
+* current times its value, which stopped the run at its first step.
 fq2 0 qm2 vm2 1
 cq2 qm2 0 10p
-rq2 qm2 0 1e15
+sq2 qm2 0 qrst 0 swqrst
 fq4 0 qm4 vm4 1
 cq4 qm4 0 10p
-rq4 qm4 0 1e15
+sq4 qm4 0 qrst 0 swqrst
+vqrst qrst 0 PWL(0 1 10n 1 11n 0)
+.model swqrst sw vt=0.5 vh=0 ron=1 roff=1e15
 
 x2 n2 ib2 p1 p1b p2 p2b p1e p1eb p1o p1ob p2e p2eb p2o p2ob pre preb vcm vdd vss beafil_fdnr2
 x4 n4 ib4 p1 p1b p2 p2b p1e p1eb p1o p1ob p2e p2eb p2o p2ob pre preb vcm vdd vss beafil_fdnr4

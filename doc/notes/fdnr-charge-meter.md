@@ -47,3 +47,17 @@ after the fix are in the README's table of results. They are worse for the
 two-island arm. At tt the bench had read -11.9 fF and 0.52 % for arm 2, and it
 now reads about +1.4 fF and 2.0 %. The sign errors of the old meter had hidden
 part of the loss.
+
+## Second failure: the meter's bleed
+
+The first meter capacitor had a 1e15 Ohm resistor across it, so that the
+operating point had a DC path. At the operating point the meter source
+carries the arm's DC current (1.56 mA through vm2 at tt, through the buffer's
+output while the switches are in their initial state), so the operating point
+put about 1e12 V on the meter node, and fdnr_fit stopped at tt and ff_hot with
+'Timestep too small' at its first step.
+
+Fix: a voltage-controlled switch across each meter capacitor, closed through
+the operating point and opened at 10 ns, before the first period that the fit
+reads. The meter then starts at zero and integrates only what flows after
+the switch opens.
