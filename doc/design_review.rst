@@ -265,13 +265,28 @@ transistor-level filter. Its findings and where each stands:
      - fdnr_fit rows at every corner; thd
      - charge equations: constant term 4.0e-5 fF and loss 9.2e-4 at half the
        edge for 24 fF on the buffer input; 20 fF on C2's top plate costs
-       1.2e-2 (listed miss stray_t_loss); not on transistors yet
+       1.2e-2 (listed miss stray_t_loss). On transistors (fdnri_block,
+       signoff sim of 859673e) arm 2 reads +1.36 fF and 1.975 % at tt, 0.506 %
+       at ss_cold, 3.484 % at ff_hot: the input pair's gate-bulk and gate-drain
+       capacitance, about 227 fF, sits on the buffer input against the plan's
+       10 to 30 fF, and the constant term stays with an ideal buffer, so it is
+       the switches'. Smaller pairs show a negative part of the loss: the
+       follower's DC gain above 1 (slope 1.00034 to 1.00108 in a DC sweep at
+       tt), because the second stage's driver is not matched to the mirror;
+       the arm reads it at about 8 times the gain error. Open
+       (fdnri_buffer_input); the product still has the four-capacitor FDNR
    * - R-4
      - Amplifier random offset 2 mV from a 20/0.5 um mirror.
      - mismatch samples; loops offset print
      - beafil_ampi (mirror 64/4 um, pair 120/1.5 um): 0.82 mV sigma over 10
        fixed-seed samples at tt, 1.1 to 1.6 mV systematic (amp_loop, signoff
-       sim of 6ce747f); not on the product
+       sim of 6ce747f); not on the product. The systematic part has the cause
+       of R-3's gain above 1 (first-stage output 2.61 V against the mirror's
+       2.37 V at tt); a driver of the mirror's length (220 by 4 um) brings
+       them to 2.365 and 2.369 V in a DC sweep. An input pair inside the
+       plan's 10 to 30 fF raises the offset (4.44 mV printed by amp_loop at
+       ss_cold with a 20 by 0.5 um pair), so a smaller pair needs the
+       offset null
    * - R-5
      - The loops bench breaks the loop at x with a 47 pF load and an ideal
        5 uA bias.

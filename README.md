@@ -76,21 +76,29 @@ The two-island FDNR and its blocks, on their own benches (signoff/review.toml):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| FDNR2 constant term | within 0.1 fF | -11.82 (missed) | -10.38 (missed) | -10.28 (missed) | fdnri_block, CI run of 76b0675 |
-| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.521 / 0.269 / 0.160 | 0.628 / 0.322 / 0.191 | 0.018 / 0.009 / 0.006 | fdnri_block, CI run of 76b0675 |
-| FDNR2 zero radius | at least 0.999 | 1.00034 | 1.00041 | 0.99999 | fdnri_block, CI run of 76b0675 |
-| FDNR4 constant term | within 0.1 fF | -8.22 (missed) | -15.33 (missed) | -4.59 (missed) | fdnri_block, CI run of 76b0675 |
-| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.105 / 0.054 / 0.032 | 0.390 / 0.205 / 0.122 | 1.350 / 0.686 / 0.406 | fdnri_block, CI run of 76b0675 |
-| FDNR4 zero radius | at least 0.999 | 1.00007 | 1.00026 | 0.99914 | fdnri_block, CI run of 76b0675 |
+| FDNR2 constant term | within 0.1 fF | +1.36 (missed) | +1.58 (missed) | +1.30 (missed) | fdnri_block, signoff sim of 859673e |
+| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 1.975 / 0.979 / 0.577 | 0.506 / 0.251 / 0.148 | 3.484 / 1.727 / 1.017 | fdnri_block, signoff sim of 859673e |
+| FDNR2 zero radius | at least 0.999 | 0.99878 (missed) | 0.99969 | 0.99785 (missed) | fdnri_block, signoff sim of 859673e |
+| FDNR4 constant term | within 0.1 fF | +0.42 (missed) | +0.74 (missed) | +0.53 (missed) | fdnri_block, signoff sim of 859673e |
+| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 2.230 / 1.109 / 0.654 | 0.902 / 0.448 / 0.264 | 4.026 / 2.000 / 1.179 | fdnri_block, signoff sim of 859673e |
+| FDNR4 zero radius | at least 0.999 | 0.99862 (missed) | 0.99944 | 0.9975 (missed) | fdnri_block, signoff sim of 859673e |
 | beafil_ampi phase margin, worst phase and arm | at least 55 deg | 62.5 | 64.6 | 60.6 | amp_loop, signoff sim of 6ce747f |
 | beafil_ampi gain-bandwidth, phase-2 load | at least 5 MHz | 6.71 | 5.62 | 8.25 | amp_loop, signoff sim of 6ce747f |
 | beafil_ampi sampled noise, phase 2 (arm 2) | about 30 uV | 47.0 | 39.6 | 54.2 | amp_loop, signoff sim of 6ce747f |
 | beafil_clkgeni p1 / p2 | at least 0.7 us | 0.788 / 0.785 | 0.717 / 0.715 | 0.843 / 0.839 | clkgeni_run, signoff sim of b410958 |
 | beafil_clkgeni g1a | 6 buffer time constants at ss_cold | 0.267 us | 0.360 us (6.21) | 0.196 us | clkgeni_run, signoff sim of b410958 |
 
-Losses above 0.2 % are missed. The review rows of these blocks ran again in the
-CI run of 76b0675, with the verdict SIGNOFF OPEN for both configurations in
-57 minutes on 8 cores; their misses stand in signoff/pending.
+Losses above 0.2 % are missed; their misses stand in signoff/pending. The
+fit figures before 859673e were read with integ() over the saved points, which
+lost about 2 % of each period's charge at the switch edges; the fit benches now
+integrate the meter current on a capacitor (doc/notes/fdnr-charge-meter.md).
+The four-capacitor FDNR's fit moved by 0.001 % or less (fdnr_fit, signoff sim
+of 859673e: fdnr2 loss at half the edge 0.209, 0.490 and 0.235 % at tt,
+ss_cold and ff_hot; fdnr4 0.014, 0.593 and 0.596 %); the two-island arm's
+moved from the figures that had pointed at the gap steps to the ones above.
+Block runs with one change each trace its loss to the 227 fF that beafil_ampi's
+input pair puts on the buffer input, against the plan's 10 to 30 fF, and its
+constant term to the switches (doc/notes/fdnr-two-island-first-cut.md).
 
 The charge equations of the two-island arm (`make fdnr`, tests/fdnr_arm_test.tcl)
 give no constant term and a zero radius of 1 for any capacitor error, no DC

@@ -8,8 +8,8 @@ width holds at the three corners (p1 0.717 us at ss_cold). With 45/55 the
 shorter phase falls to 0.616 us at ss_cold, because the five non-overlaps,
 g1a and the two short steps leave only 32 ns of spare time for both phases
 there, while 5 % of duty moves 100 ns from one phase to the other. Not fixed:
-a duty-cycle corrector, or a period budget redone with the gap steps that the
-FDNR needs (doc/notes/fdnr-two-island-first-cut.md).
+a duty-cycle corrector, or a period budget redone once the FDNR's buffer
+input and settling are fixed (doc/notes/fdnr-two-island-first-cut.md).
 
 ## Stopped-clock bench
 

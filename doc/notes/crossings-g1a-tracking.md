@@ -36,7 +36,7 @@ input, against 0.1 fF.
 
 Not fixed. beafil_clkgeni is not in the product yet, and a longer G1a takes
 time from p1 and p2, which have only 32 ns of spare at ss_cold
-(clkgeni_duty). The period budget with longer gap steps (fdnr_gap_settling)
-must size G1a for the ff_hot_3v0 case, about a third longer than today, or time
-it from a replica of the buffer's own bandwidth. Listed as
+(clkgeni_duty). The period budget, redone once the buffer input is fixed
+(fdnri_buffer_input), must size G1a for the ff_hot_3v0 case, about a third
+longer than today, or time it from a replica of the buffer's own bandwidth. Listed as
 crossings_clkgeni_g1a.
