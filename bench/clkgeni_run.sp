@@ -87,7 +87,9 @@ end
 let p1_width_us = p1_width_ns/1000
 let p2_width_us = p2_width_ns/1000
 let g1a_width_us = g1a_width_ns/1000
-let g1a_tau = g1a_width_ns/58
+* G1a in FDNR buffer time constants: 64 ns is 1/(2 pi 2.47 MHz), the unity-gain
+* frequency of beafil_ampi in phase 1 at ss_cold (amp_loop, signoff sim of 0789899)
+let g1a_tau = g1a_width_ns/64
 let period_spare_ns = p1_width_ns + p2_width_ns - 1400
 
 * NON-OVERLAP

@@ -3,7 +3,12 @@
 #   tclsh bench/fdnri_fit.tcl [record]   (default $SIGNOFF_DIR/fdnri_fit.txt)
 #
 # The record holds p1, then node, buffer output and charge of arm 2 and of
-# arm 4. Each period is read 20 ns before p1 falls.
+# arm 4. Node and buffer output are read at the last sample before p1 falls,
+# the charge meter 10 ns after it, when the node's switch is open and no
+# current flows. A meter read inside p1 cut the current that CR draws while
+# the node moves, which an arm of ideal switches and an ideal follower read
+# as a constant term of +1.30 fF where the charge equations give none
+# (doc/notes/fdnr-two-island-first-cut.md).
 
 set benchdir [file dirname [file normalize [info script]]]
 source [file join $benchdir .. synth fdnr_arm.tcl]
@@ -30,7 +35,7 @@ if {[catch {
     set high [tcl::mathfunc::max {*}$p1]
     if {$high < 1.0} { error "p1 never rises (largest [format %.3f $high] V)" }
     set half [expr {$high/2}]
-    set back [expr {int(round(20e-9/$dt))}]
+    set after [expr {max(1, int(round(10e-9/$dt)))}]
     set edges {}
     for {set i 1} {$i < [llength $t]} {incr i} {
         if {[lindex $p1 [expr {$i - 1}]] >= $half && [lindex $p1 $i] < $half} { lappend edges $i }
@@ -39,7 +44,7 @@ if {[catch {
     set first [expr {[lindex $t [lindex $edges 0]] + $settle}]
     set idx {}
     foreach i $edges {
-        if {[lindex $t $i] >= $first} { lappend idx [expr {$i - $back}] }
+        if {[lindex $t $i] >= $first && $i + $after < [llength $t]} { lappend idx $i }
     }
     if {[llength $idx] < 60} { error "only [llength $idx] periods after settling" }
     # every period within 1 % of 2 us
@@ -56,10 +61,10 @@ foreach k {2 4} base {1 4} {
     set v {}; set x {}; set q {}
     set prev {}
     foreach i $idx {
-        set qi [lindex $cols [expr {$base + 2}] $i]
+        set qi [lindex $cols [expr {$base + 2}] [expr {$i + $after}]]
         if {$prev ne ""} {
-            lappend v [expr {[lindex $cols $base $i] - $vcm}]
-            lappend x [expr {[lindex $cols [expr {$base + 1}] $i] - $vcm}]
+            lappend v [expr {[lindex $cols $base [expr {$i - 1}]] - $vcm}]
+            lappend x [expr {[lindex $cols [expr {$base + 1}] [expr {$i - 1}]] - $vcm}]
             lappend q [expr {$qi - $prev}]
         }
         set prev $qi

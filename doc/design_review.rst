@@ -181,7 +181,8 @@ Nothing of the revision is on transistors in the product yet.
      - charge equations: 0.115 fF for e = 0.5 % and 0.057 fF for
        e = 0.25 % (6 time constants) with 24 fF on the buffer input, against
        0.1 fF. beafil_clkgeni (clkgeni_run): g1a 0.360 us at ss_cold, 6.21
-       time constants of 58 ns; every step held low with run low
+       time constants of the former buffer's 58 ns but 5.62 of the 64 ns of
+       beafil_ampi since 0789899 (missed, listed); every step held low with run low
        (clkgeni_stop) at the three corners; the 45/55 clock is not met
        (doc/notes/clock-gap-steps.md)
    * - DR-12
@@ -265,16 +266,18 @@ transistor-level filter. Its findings and where each stands:
      - fdnr_fit rows at every corner; thd
      - charge equations: constant term 4.0e-5 fF and loss 9.2e-4 at half the
        edge for 24 fF on the buffer input; 20 fF on C2's top plate costs
-       1.2e-2 (listed miss stray_t_loss). On transistors (fdnri_block,
-       signoff sim of 859673e) arm 2 reads +1.36 fF and 1.975 % at tt, 0.506 %
-       at ss_cold, 3.484 % at ff_hot: the input pair's gate-bulk and gate-drain
-       capacitance, about 227 fF, sits on the buffer input against the plan's
-       10 to 30 fF, and the constant term stays with an ideal buffer, so it is
-       the switches'. Smaller pairs show a negative part of the loss: the
-       follower's DC gain above 1 (slope 1.00034 to 1.00108 in a DC sweep at
-       tt), because the second stage's driver is not matched to the mirror;
-       the arm reads it at about 8 times the gain error. Open
-       (fdnri_buffer_input); the product still has the four-capacitor FDNR
+       1.2e-2 (listed miss stray_t_loss). On transistors the former
+       120 by 1.5 um pair put about 227 fF on the buffer input (arm 2 loss
+       1.975 % at tt, signoff sim of 859673e), and smaller pairs showed the
+       follower's DC gain above 1 (its driver away from the mirror's gate
+       voltage), which the arm reads at about 8 times. With a 30 by 0.5 um
+       pair and a 48 by 1 um driver (fdnri_block, signoff sim of 0789899)
+       every loss and radius row is met but arm 2's loss at half the edge at
+       ss_cold (0.2605 %); the constant term is +1.25 to +1.86 fF on arm 2
+       and +0.49 to +0.83 fF on arm 4. It stays with ideal switches, an ideal
+       follower and no strays, where the charge equations give none, so it
+       is neither the switches nor the buffer; its cause is open. The
+       product still has the four-capacitor FDNR
    * - R-4
      - Amplifier random offset 2 mV from a 20/0.5 um mirror.
      - mismatch samples; loops offset print
@@ -282,11 +285,11 @@ transistor-level filter. Its findings and where each stands:
        fixed-seed samples at tt, 1.1 to 1.6 mV systematic (amp_loop, signoff
        sim of 6ce747f); not on the product. The systematic part has the cause
        of R-3's gain above 1 (first-stage output 2.61 V against the mirror's
-       2.37 V at tt); a driver of the mirror's length (220 by 4 um) brings
-       them to 2.365 and 2.369 V in a DC sweep. An input pair inside the
-       plan's 10 to 30 fF raises the offset (4.44 mV printed by amp_loop at
-       ss_cold with a 20 by 0.5 um pair), so a smaller pair needs the
-       offset null
+       2.37 V at tt); with a 48 by 1 um driver at the mirror's gate voltage
+       it is 0.08 to 0.11 mV. The 30 by 0.5 um pair that brings the buffer
+       input inside the plan raises the random offset to 1.89 mV sigma over
+       10 samples at tt (amp_loop, signoff sim of 0789899; missed, listed),
+       so it needs the offset null
    * - R-5
      - The loops bench breaks the loop at x with a 47 pF load and an ideal
        5 uA bias.
@@ -573,7 +576,7 @@ worst value of the block's rows at that corner.
      - met
    * - beafil_clkgeni
      - clkgeni_run
-     - G1a in buffer time constants of 58 ns (clki_g1a_tau)
+     - G1a in buffer time constants of 58 ns, the buffer before 0789899 (clki_g1a_tau)
      - 4.92 (0.285 us)
      - (3.77)
      - (3.53)

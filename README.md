@@ -76,17 +76,19 @@ The two-island FDNR and its blocks, on their own benches (signoff/review.toml):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| FDNR2 constant term | within 0.1 fF | +1.36 (missed) | +1.58 (missed) | +1.30 (missed) | fdnri_block, signoff sim of 859673e |
-| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 1.975 / 0.979 / 0.577 | 0.506 / 0.251 / 0.148 | 3.484 / 1.727 / 1.017 | fdnri_block, signoff sim of 859673e |
-| FDNR2 zero radius | at least 0.999 | 0.99878 (missed) | 0.99969 | 0.99785 (missed) | fdnri_block, signoff sim of 859673e |
-| FDNR4 constant term | within 0.1 fF | +0.42 (missed) | +0.74 (missed) | +0.53 (missed) | fdnri_block, signoff sim of 859673e |
-| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 2.230 / 1.109 / 0.654 | 0.902 / 0.448 / 0.264 | 4.026 / 2.000 / 1.179 | fdnri_block, signoff sim of 859673e |
-| FDNR4 zero radius | at least 0.999 | 0.99862 (missed) | 0.99944 | 0.9975 (missed) | fdnri_block, signoff sim of 859673e |
-| beafil_ampi phase margin, worst phase and arm | at least 55 deg | 62.5 | 64.6 | 60.6 | amp_loop, signoff sim of 6ce747f |
-| beafil_ampi gain-bandwidth, phase-2 load | at least 5 MHz | 6.71 | 5.62 | 8.25 | amp_loop, signoff sim of 6ce747f |
-| beafil_ampi sampled noise, phase 2 (arm 2) | about 30 uV | 47.0 | 39.6 | 54.2 | amp_loop, signoff sim of 6ce747f |
+| FDNR2 constant term | within 0.1 fF | +1.455 (missed) | +1.856 (missed) | +1.251 (missed) | fdnri_block, signoff sim of 0789899 |
+| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.079 / 0.039 / 0.023 | 0.2605 (missed) / 0.129 / 0.076 | 0.165 / 0.082 / 0.048 | fdnri_block, signoff sim of 0789899 |
+| FDNR2 zero radius | at least 0.999 | 1.0001 | 1.0002 | 0.9999 | fdnri_block, signoff sim of 0789899 |
+| FDNR4 constant term | within 0.1 fF | +0.573 (missed) | +0.834 (missed) | +0.490 (missed) | fdnri_block, signoff sim of 0789899 |
+| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.1035 / 0.051 / 0.030 | 0.172 / 0.086 / 0.050 | 0.135 / 0.067 / 0.040 | fdnri_block, signoff sim of 0789899 |
+| FDNR4 zero radius | at least 0.999 | 1.0001 | 1.0001 | 0.99992 | fdnri_block, signoff sim of 0789899 |
+| beafil_ampi phase margin, worst phase and arm | at least 55 deg | 59.5 | 62.5 | 56.8 | amp_loop, signoff sim of 0789899 |
+| beafil_ampi gain-bandwidth, phase-2 load | at least 5 MHz | 6.24 | 5.26 | 7.63 | amp_loop, signoff sim of 0789899 |
+| beafil_ampi DC gain | at least 74 dB | 77.05 | 77.34 | 76.74 | amp_loop, signoff sim of 0789899 |
+| beafil_ampi random offset, sigma of 10 samples | at most 1.0 mV | 1.89 (missed) |  |  | amp_loop, signoff sim of 0789899 |
+| beafil_ampi sampled noise, phase 2 (arm 2) | about 30 uV | 55.0 | 47.4 | 62.1 | amp_loop, signoff sim of 0789899 |
 | beafil_clkgeni p1 / p2 | at least 0.7 us | 0.788 / 0.785 | 0.717 / 0.715 | 0.843 / 0.839 | clkgeni_run, signoff sim of b410958 |
-| beafil_clkgeni g1a | 6 buffer time constants at ss_cold | 0.267 us | 0.360 us (6.21) | 0.196 us | clkgeni_run, signoff sim of b410958 |
+| beafil_clkgeni g1a | 6 buffer time constants at ss_cold | 0.267 us | 0.360 us (5.62 of 64 ns; missed) | 0.196 us | clkgeni_run, signoff sim of b410958; at ss_cold CLKRUN |
 
 Losses above 0.2 % are missed; their misses stand in signoff/pending. The
 fit figures before 859673e were read with integ() over the saved points, which
@@ -96,9 +98,14 @@ The four-capacitor FDNR's fit moved by 0.001 % or less (fdnr_fit, signoff sim
 of 859673e: fdnr2 loss at half the edge 0.209, 0.490 and 0.235 % at tt,
 ss_cold and ff_hot; fdnr4 0.014, 0.593 and 0.596 %); the two-island arm's
 moved from the figures that had pointed at the gap steps to the ones above.
-Block runs with one change each trace its loss to the 227 fF that beafil_ampi's
-input pair puts on the buffer input, against the plan's 10 to 30 fF, and its
-constant term to the switches (doc/notes/fdnr-two-island-first-cut.md).
+Block runs with one change each traced the arm's loss to the 227 fF that
+beafil_ampi's former input pair put on the buffer input, against the plan's 10
+to 30 fF, and to the follower's gain above 1; the 30 by 0.5 um pair and the
+driver at the mirror's gate voltage (0789899) meet every loss and radius row
+but arm 2's loss at half the edge at ss_cold, and cost the buffer's offset and
+sampled noise. The constant term stays with ideal switches, an ideal follower
+and no strays, where the charge equations give none; its cause is open
+(doc/notes/fdnr-two-island-first-cut.md).
 
 The charge equations of the two-island arm (`make fdnr`, tests/fdnr_arm_test.tcl)
 give no constant term and a zero radius of 1 for any capacitor error, no DC
@@ -121,7 +128,7 @@ the two-island FDNR's block fit; doc/design_review.rst has their results.
 Every block is transistors from xschem, with junction areas on every MOS and
 estimated wire and bottom-plate loads. The whole circuit filters on
 transistors at tt with its 2 kHz gain within the limit. Open: the two-island
-FDNR's block fit (its constant term) and its offset null, then the swap, and
+FDNR's block fit (its constant term, arm 2's loss at ss_cold) and its offset null, then the swap, and
 in the product the
 whole-circuit runs stop at ss_cold, ff_hot and in the mismatch samples, THD is 10 dB
 short, the FDNRs' hold-node noise holds the dynamic range near 45 dB, and a

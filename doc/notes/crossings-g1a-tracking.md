@@ -36,7 +36,13 @@ input, against 0.1 fF.
 
 Not fixed. beafil_clkgeni is not in the product yet, and a longer G1a takes
 time from p1 and p2, which have only 32 ns of spare at ss_cold
-(clkgeni_duty). The period budget, redone once the buffer input is fixed
-(fdnri_buffer_input), must size G1a for the ff_hot_3v0 case, about a third
+(clkgeni_duty). The period budget, redone now that the buffer input is
+inside the plan (0789899) and once the arm closes at ss_cold, must size G1a for the ff_hot_3v0 case, about a third
 longer than today, or time it from a replica of the buffer's own bandwidth. Listed as
 crossings_clkgeni_g1a.
+
+The table above was made with the buffer before 0789899. Its 30 by 0.5 um
+pair lowers the phase-1 unity-gain frequency at ss_cold from 2.71 to
+2.47 MHz (amp_loop, signoff sim of 0789899), so the time constant is 64 ns
+and G1a at ss_cold itself is 5.62 of them (review:spec:clki_g1a_tau in the
+pending list). The crossings were not rerun with the new buffer.

@@ -51,6 +51,8 @@ change each; the copies were made for these runs and are not committed:
 | I with A, tt | pair 20 by 0.5 um and the timing of A | +1.66 fF, 0.718 %, 1.0004 |
 | I with A, ss_cold | the same | +2.33 fF, 1.721 %, 1.0011 |
 | I with A, ff_hot | the same | +1.41 fF, 0.490 %, 1.0003 |
+| M, tt | pair 20 by 0.5 um, driver 220 by 4 um (the mirror's gate voltage) | +1.40 fF, 0.146 %, 1.0001 |
+| N2, tt | pair 30 by 0.5 um, driver 48 by 1 um, zero resistor 20 by 1 um (adopted in 0789899) | +1.45 fF, 0.079 %, 1.0001 |
 
 A radius above 1 is a negative loss: the arm gains. Arm 4 follows arm 2 in
 every run (README, results, for the product rows).
@@ -83,8 +85,8 @@ What they show:
   buffer of D does not show. The timing of A reduces it only a little at tt
   and raises it at ss_cold, where p1, p2 and g1a are shorter against a slower
   buffer, so it belongs to the buffer's settling within the phases rather
-  than to the gap steps. The charge equations hold the buffer instantaneous
-  in p1 and p2, so they do not model it yet.
+  than to the gap steps. That reading was wrong: the next section shows the
+  term is the buffer's DC gain above 1, which M and N2 remove.
 
 ## Cause of the negative term
 
@@ -129,33 +131,107 @@ charge equations' option for buffer gain (the issue's "buffer gain
 
 ## Fix
 
-Not made. Three recorded attempts at block level, none adopted in the cells:
-the gap steps of A, the pair of B, the pair of I with the timing of A. What
-the runs ask for, in order:
+Steps 1 and 2 were made together in 0789899 (N2 above): beafil_ampi's input
+pair is 30 by 0.5 um (about 5.6 fF of gate-bulk and 9.0 fF of gate-drain
+overlap, inside the plan's 10 to 30 fF), and its driver is 48 by 1 um, so that
+it needs the mirror's gate voltage at its 62.5 uA (the first stage's output at
+2.373 V against the mirror's 2.369 V at tt); the zero resistor is 5.2 kOhm for
+the new second-stage transconductance. A DC sweep of the follower with this
+driver had a slope of 0.999994, 0.999989 and 0.999996 at tt, ss and ff.
 
-1. the second stage's driver matched to the mirror (220 by 4 um, as in the
-   DC sweep above), so that the follower's gain is 1 within 1e-5 at every
-   corner; this changes the second stage's pole and needs the loops rerun
-   (amp_loop and the phase margins). Alone, with the product's pair, it
-   leaves the positive loss of the input capacitance standing (about
-   2.25 % at tt, estimated as the product's 1.975 % plus the 0.27 % that
-   the gain above 1 takes off; not run), so it goes in with step 2;
-2. an input pair inside the plan's 10 to 30 fF (I has 16 fF; its
-   gain-bandwidth at ss_cold falls to 4.83 MHz against 5 and its sampled
-   noise in phase 2 rises from 39.6 to 54.3 uV, amp_loop at ss_cold on the
-   netlist of I), which in turn needs the buffer's offset null
-   (fdnr_offset_null), because its offset grows as the area shrinks (4.44 mV
-   printed by amp_loop at ss_cold for I, against the met review row
-   amp_offset's sigma of 0.82 mV with today's pair). A cascode or bootstrap
-   of the gate-drain capacitance instead would cost input range that
-   amp_range_hi (2.56 V at 3.0 V) does not leave;
-3. the switches' constant term: the channel charge of the switches on the
-   islands and on the buffer input measured one at a time, then compensated
-   or made signal-independent.
+fdnri_block at the three corners, signoff sim of 0789899:
 
-With steps 1 and 2 the arm should come down to the ideal buffer's figure (D,
-0.55 % at tt), which is still the switches' junctions on C2's top plate
-(predistortion) and step 3; the 0.2 % row needs all three.
+| Arm | Corner | Constant term | Loss at 0.5, 1.0, 1.68 times the edge | Zero radius |
+|---|---|---|---|---|
+| 2 | tt | +1.455 fF | 0.079, 0.039, 0.023 % | 1.0001 |
+| 2 | ss_cold | +1.856 fF | 0.2605, 0.129, 0.076 % | 1.0002 |
+| 2 | ff_hot | +1.251 fF | 0.165, 0.082, 0.048 % | 0.9999 |
+| 4 | tt | +0.573 fF | 0.1035, 0.051, 0.030 % | 1.0001 |
+| 4 | ss_cold | +0.834 fF | 0.172, 0.086, 0.050 % | 1.0001 |
+| 4 | ff_hot | +0.490 fF | 0.135, 0.067, 0.040 % | 0.99992 |
+
+Every loss and radius row is met except arm 2's loss at half the edge at
+ss_cold (0.2605 % against 0.2 %); both constant-term rows are missed.
+
+The cost is in the buffer (amp_loop, signoff sim of 0789899): the random
+offset is 1.89 mV sigma over 10 fixed-seed samples at tt against the 1.0 mV
+row (0.82 mV with the former pair); the systematic offset fell from 1.1 to
+1.6 mV to 0.08 to 0.11 mV. The 4.44 mV printed for I at ss_cold above was
+that systematic offset of a driver away from the mirror's gate voltage, not a
+random one. The sampled noise at the output rose to 47 to 62 uV in phase 2
+and 64 to 83 uV in phase 1 over the corners. Phase margin (worst 56.8 degrees
+at ff_hot), gain-bandwidth (5.26 MHz at ss_cold) and DC gain (76.7 dB or
+more) stay met. The phase-1 unity-gain frequency at ss_cold fell from 2.71
+to 2.47 MHz, so the buffer time constant that clki_g1a_tau divides by is now
+64 ns, and G1a of beafil_clkgeni (0.360 us at ss_cold) is about 5.6 of them
+against 6.
+
+## The constant term
+
+Step 3 above assumed the constant term came from the switches. Block runs at
+tt on copies of 0789899 (fdnri_block, not committed) say otherwise:
+
+| Run | Change | Arm 2 constant, loss at half the edge |
+|---|---|---|
+| P1 | S1 an ideal switch | +1.49 fF |
+| P2 | S6 an ideal switch | +1.46 fF |
+| P3 | every switch an ideal switch (3 kOhm, 1 kOhm for the wide ones) | +1.456 fF, 0.305 % |
+| P4 | P3 with an ideal follower (gain 1e5) | +1.300 fF, 0.107 % |
+| P5 | P4 with every stray of the cells near zero | +1.302 fF, 0.0087 %, radius 1.0000 |
+
+Arm 4 reads +0.43 fF in P5. So neither the switches, the buffer nor the
+strays make it: a linear arm of capacitors, ideal switches and an ideal
+follower still shows it, while the charge equations hold the same arm at zero.
+The charge equations driven by P5's recorded node samples return a constant
+term of 0.0000 fF; moving the fit's samples by half or one period gives a
+negative term with a large odd term.
+
+### Cause: the fit read the meter inside p1
+
+Two more runs of the ideal arm (P5 rebuilt on the same copy: every switch an
+ideal switch, an ideal follower, strays near zero; run with ngspice straight
+from the signoff run folder) settle it:
+
+- a DC step of the node (+50 mV over 200 us, no tones) fitted by the same
+  least squares gives +0.036 fF on arm 2 and +0.015 fF on arm 4, against
+  +1.303 and +0.436 fF from the tones on the same arm;
+- with the tones, the fit's residual was 91 aC a period on arm 2, where a
+  linear arm that the charge equations describe should leave almost none.
+
+bench/fdnri_fit.tcl read node, buffer output and charge meter at one sample,
+20 ns before p1 falls. S1 is still closed then and CR draws CR dv/dt from
+the moving node until it opens, so each period's charge lost the last 20 ns
+of its own p1 and gained those of the one before: an error of about
+CR tau w (1 - 1/z) v with tau near 20 ns, which is not of the three-term form
+of the recursion, and the least squares put it into the constant term.
+Reading the meter 10 ns after p1 falls, when the node's switch is open and no
+current flows, and node and buffer output at the last sample before it
+falls, the same ideal record gives:
+
+| Arm | Constant term | Loss at 0.5, 1.0, 1.68 times the edge | Radius | Residual |
+|---|---|---|---|---|
+| 2 | +0.011 fF | 0.0150, 0.0075, 0.0044 % | 0.99999 | 0.03 aC |
+| 4 | +0.006 fF | 0.0150, 0.0075, 0.0044 % | 0.99999 | 0.03 aC |
+
+The fit bench was changed so (the reading is the fix; the arm, the limits and
+the rows are unchanged). The product's record at tt (fdnri_block, signoff sim
+of 0789899) refitted that way gives +0.198 fF and 0.089 % on arm 2 and
++0.130 fF and 0.126 % on arm 4: the constant term is a fifth of what was read
+and still above 0.1 fF, and the loss rises by 0.01 to 0.02 %. The read point
+of the buffer output matters on transistors (arm 2's loss is 0.111 % read
+20 ns before p1 falls and 0.189 % read 50 ns before), because beafil_ampi is
+still taking CR's current at the end of p1; the last sample before the edge
+is the nearest to the instant the switches open. What is left of the constant
+term on transistors is for step 3 above, the switches' charge.
+
+The same record shows a DC charge of -0.50 fC a period at tt (about
+-0.25 nA into the ladder node at the node's common mode) on arm 2 and
+-0.55 fC on arm 4, against +0.14 and +0.10 fC for the ideal arm; no row
+holds it yet (R-1's ladder-node DC row is not built).
+
+The four-capacitor FDNR's fit (bench/fdnr_fit.tcl) reads its meter within
+p1 as well; whether it carries the same error was not checked, and that arm
+leaves the product with the swap.
 
 Two more points from the same work:
 
