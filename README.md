@@ -76,19 +76,19 @@ The two-island FDNR and its blocks, on their own benches (signoff/review.toml):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| FDNR2 constant term | within 0.1 fF | +1.455 (missed) | +1.856 (missed) | +1.251 (missed) | fdnri_block, signoff sim of 0789899 |
-| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.079 / 0.039 / 0.023 | 0.2605 (missed) / 0.129 / 0.076 | 0.165 / 0.082 / 0.048 | fdnri_block, signoff sim of 0789899 |
-| FDNR2 zero radius | at least 0.999 | 1.0001 | 1.0002 | 0.9999 | fdnri_block, signoff sim of 0789899 |
-| FDNR4 constant term | within 0.1 fF | +0.573 (missed) | +0.834 (missed) | +0.490 (missed) | fdnri_block, signoff sim of 0789899 |
-| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.1035 / 0.051 / 0.030 | 0.172 / 0.086 / 0.050 | 0.135 / 0.067 / 0.040 | fdnri_block, signoff sim of 0789899 |
-| FDNR4 zero radius | at least 0.999 | 1.0001 | 1.0001 | 0.99992 | fdnri_block, signoff sim of 0789899 |
+| FDNR2 constant term | within 0.1 fF | +0.198 (missed) | +0.442 (missed) | +0.123 (missed) | fdnri_block, signoff sim of fea1d7a |
+| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.089 / 0.044 / 0.026 | 0.217 (missed) / 0.108 / 0.064 | 0.146 / 0.073 / 0.043 | fdnri_block, signoff sim of fea1d7a |
+| FDNR2 zero radius | at least 0.999 | 1.0001 | 1.0001 | 0.99991 | fdnri_block, signoff sim of fea1d7a |
+| FDNR4 constant term | within 0.1 fF | +0.130 (missed) | +0.344 (missed) | +0.095 | fdnri_block, signoff sim of fea1d7a |
+| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.126 / 0.063 / 0.037 | 0.171 / 0.085 / 0.050 | 0.109 / 0.054 / 0.032 | fdnri_block, signoff sim of fea1d7a |
+| FDNR4 zero radius | at least 0.999 | 1.0001 | 1.0001 | 0.99993 | fdnri_block, signoff sim of fea1d7a |
 | beafil_ampi phase margin, worst phase and arm | at least 55 deg | 59.5 | 62.5 | 56.8 | amp_loop, signoff sim of 0789899 |
 | beafil_ampi gain-bandwidth, phase-2 load | at least 5 MHz | 6.24 | 5.26 | 7.63 | amp_loop, signoff sim of 0789899 |
 | beafil_ampi DC gain | at least 74 dB | 77.05 | 77.34 | 76.74 | amp_loop, signoff sim of 0789899 |
 | beafil_ampi random offset, sigma of 10 samples | at most 1.0 mV | 1.89 (missed) |  |  | amp_loop, signoff sim of 0789899 |
 | beafil_ampi sampled noise, phase 2 (arm 2) | about 30 uV | 55.0 | 47.4 | 62.1 | amp_loop, signoff sim of 0789899 |
 | beafil_clkgeni p1 / p2 | at least 0.7 us | 0.788 / 0.785 | 0.717 / 0.715 | 0.843 / 0.839 | clkgeni_run, signoff sim of b410958 |
-| beafil_clkgeni g1a | 6 buffer time constants at ss_cold | 0.267 us | 0.360 us (5.62 of 64 ns; missed) | 0.196 us | clkgeni_run, signoff sim of b410958; at ss_cold CLKRUN |
+| beafil_clkgeni g1a | 6 buffer time constants at ss_cold | 0.267 us | 0.360 us (5.62 of 64 ns; missed) | 0.196 us | clkgeni_run, signoff sim of b410958; the ratio at ss_cold of fea1d7a |
 
 Losses above 0.2 % are missed; their misses stand in signoff/pending. The
 fit figures before 859673e were read with integ() over the saved points, which
@@ -103,9 +103,13 @@ beafil_ampi's former input pair put on the buffer input, against the plan's 10
 to 30 fF, and to the follower's gain above 1; the 30 by 0.5 um pair and the
 driver at the mirror's gate voltage (0789899) meet every loss and radius row
 but arm 2's loss at half the edge at ss_cold, and cost the buffer's offset and
-sampled noise. The constant term stays with ideal switches, an ideal follower
-and no strays, where the charge equations give none; its cause is open
-(doc/notes/fdnr-two-island-first-cut.md).
+sampled noise. Most of the constant term that the block fit read was the fit
+bench's own: it read the charge meter inside p1, while CR still drew current
+from the moving node, which an arm of ideal switches and an ideal follower
+read as +1.30 fF where the charge equations give none (a known-answer test,
+tests/fdnri_fit_test.tcl, now runs that arm and a copy of the fit with the
+old reading). Read after p1 falls, the transistor arm leaves +0.09 to
++0.44 fF (doc/notes/fdnr-two-island-first-cut.md).
 
 The charge equations of the two-island arm (`make fdnr`, tests/fdnr_arm_test.tcl)
 give no constant term and a zero radius of 1 for any capacitor error, no DC

@@ -233,6 +233,20 @@ The four-capacitor FDNR's fit (bench/fdnr_fit.tcl) reads its meter within
 p1 as well; whether it carries the same error was not checked, and that arm
 leaves the product with the swap.
 
+fdnri_block at the three corners with the fit of fea1d7a:
+
+| Arm | Corner | Constant term | Loss at 0.5, 1.0, 1.68 times the edge | Zero radius |
+|---|---|---|---|---|
+| 2 | tt | +0.198 fF | 0.089, 0.044, 0.026 % | 1.0001 |
+| 2 | ss_cold | +0.442 fF | 0.217, 0.108, 0.064 % | 1.0001 |
+| 2 | ff_hot | +0.123 fF | 0.146, 0.073, 0.043 % | 0.99991 |
+| 4 | tt | +0.130 fF | 0.126, 0.063, 0.037 % | 1.0001 |
+| 4 | ss_cold | +0.344 fF | 0.171, 0.085, 0.050 % | 1.0001 |
+| 4 | ff_hot | +0.095 fF | 0.109, 0.054, 0.032 % | 0.99993 |
+
+The constant-term rows are missed on arm 2 at every corner and on arm 4 at
+tt and ss_cold, and arm 2's loss at half the edge at ss_cold (0.217 %).
+
 Two more points from the same work:
 
 - The fit with the product's clock chain (level shifters, beafil_clkgeni,
