@@ -3,8 +3,9 @@
 #   tclsh bench/fdnri_fit.tcl [record]   (default $SIGNOFF_DIR/fdnri_fit.txt)
 #
 # The record holds p1, then node, buffer output and charge of arm 2 and of
-# arm 4. Node and buffer output are read at the last sample before p1 falls,
-# the charge meter 10 ns after it, when the node's switch is open and no
+# arm 4. Node and buffer output are read at the last sample before p1 falls
+# with p1 still above 90 % of its high level, the charge meter at the first
+# sample after it with p1 below 10 %, when the node's switch is open and no
 # current flows. A meter read inside p1 cut the current that CR draws while
 # the node moves, which an arm of ideal switches and an ideal follower read
 # as a constant term of +1.30 fF where the charge equations give none
@@ -35,21 +36,32 @@ if {[catch {
     set high [tcl::mathfunc::max {*}$p1]
     if {$high < 1.0} { error "p1 never rises (largest [format %.3f $high] V)" }
     set half [expr {$high/2}]
-    set after [expr {max(1, int(round(10e-9/$dt)))}]
     set edges {}
     for {set i 1} {$i < [llength $t]} {incr i} {
         if {[lindex $p1 [expr {$i - 1}]] >= $half && [lindex $p1 $i] < $half} { lappend edges $i }
     }
     if {[llength $edges] < 2} { error "fewer than two p1 edges in the record" }
     set first [expr {[lindex $t [lindex $edges 0]] + $settle}]
+    # for each edge the read before it and the read after it
     set idx {}
+    set hi [expr {0.9*$high}]
+    set lo [expr {0.1*$high}]
     foreach i $edges {
-        if {[lindex $t $i] >= $first && $i + $after < [llength $t]} { lappend idx $i }
+        if {[lindex $t $i] < $first} continue
+        set b [expr {$i - 1}]
+        while {$b > 0 && [lindex $p1 $b] < $hi} { incr b -1 }
+        set a $i
+        while {$a < [llength $t] - 1 && [lindex $p1 $a] > $lo} { incr a }
+        if {[lindex $p1 $a] > $lo} break
+        if {[lindex $t $i] - [lindex $t $b] > 30e-9 || [lindex $t $a] - [lindex $t $i] > 30e-9} {
+            error "p1 edge at [format %.3f [expr {[lindex $t $i]*1e6}]] us longer than 30 ns"
+        }
+        lappend idx [list $b $a]
     }
     if {[llength $idx] < 60} { error "only [llength $idx] periods after settling" }
     # every period within 1 % of 2 us
     for {set k 1} {$k < [llength $idx]} {incr k} {
-        set span [expr {[lindex $t [lindex $idx $k]] - [lindex $t [lindex $idx [expr {$k - 1}]]]}]
+        set span [expr {[lindex $t [lindex $idx $k 0]] - [lindex $t [lindex $idx [expr {$k - 1}] 0]]}]
         if {abs($span - $sc::T) > 0.01*$sc::T} { error "p1 period of [format %.3f [expr {$span*1e6}]] us at $k" }
     }
 } message]} {
@@ -60,11 +72,12 @@ if {[catch {
 foreach k {2 4} base {1 4} {
     set v {}; set x {}; set q {}
     set prev {}
-    foreach i $idx {
-        set qi [lindex $cols [expr {$base + 2}] [expr {$i + $after}]]
+    foreach pair $idx {
+        lassign $pair b a
+        set qi [lindex $cols [expr {$base + 2}] $a]
         if {$prev ne ""} {
-            lappend v [expr {[lindex $cols $base [expr {$i - 1}]] - $vcm}]
-            lappend x [expr {[lindex $cols [expr {$base + 1}] [expr {$i - 1}]] - $vcm}]
+            lappend v [expr {[lindex $cols $base $b] - $vcm}]
+            lappend x [expr {[lindex $cols [expr {$base + 1}] $b] - $vcm}]
             lappend q [expr {$qi - $prev}]
         }
         set prev $qi

@@ -273,11 +273,16 @@ transistor-level filter. Its findings and where each stands:
        voltage), which the arm reads at about 8 times. With a 30 by 0.5 um
        pair and a 48 by 1 um driver (fdnri_block, signoff sim of 0789899)
        every loss and radius row is met but arm 2's loss at half the edge at
-       ss_cold (0.2605 %); the constant term is +1.25 to +1.86 fF on arm 2
-       and +0.49 to +0.83 fF on arm 4. It stays with ideal switches, an ideal
-       follower and no strays, where the charge equations give none, so it
-       is neither the switches nor the buffer; its cause is open. The
-       product still has the four-capacitor FDNR
+       ss_cold. The fit then read a constant term of +1.25 to +1.86 fF,
+       which an arm of ideal parts also showed: the fit read its charge
+       meter inside p1. Read after p1 falls (fdnri_block, signoff sim of
+       fea1d7a; known-answer test tests/fdnri_fit_test.tcl) arm 2 reads
+       +0.12 to +0.44 fF and 0.089 to 0.217 % at half the edge, arm 4
+       +0.095 to +0.344 fF; with an ideal follower the constant term is
+       within 0.05 fF, so it is the buffer's, partly its G1a settling
+       (arm 2 +0.14 fF and 0.096 % at ss_cold with G1a 400 ns). The block
+       bench uses the clock's tt timing at every corner (listed,
+       fdnri_block_timing). The product still has the four-capacitor FDNR
    * - R-4
      - Amplifier random offset 2 mV from a 20/0.5 um mirror.
      - mismatch samples; loops offset print

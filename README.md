@@ -109,7 +109,9 @@ from the moving node, which an arm of ideal switches and an ideal follower
 read as +1.30 fF where the charge equations give none (a known-answer test,
 tests/fdnri_fit_test.tcl, now runs that arm and a copy of the fit with the
 old reading). Read after p1 falls, the transistor arm leaves +0.09 to
-+0.44 fF (doc/notes/fdnr-two-island-first-cut.md).
++0.44 fF, which block copies put in the buffer, partly its settling in G1a;
+the block bench still times the phases as the clock generator does at tt at
+every corner (doc/notes/fdnr-two-island-first-cut.md).
 
 The charge equations of the two-island arm (`make fdnr`, tests/fdnr_arm_test.tcl)
 give no constant term and a zero radius of 1 for any capacitor error, no DC

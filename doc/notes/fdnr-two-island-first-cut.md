@@ -247,6 +247,48 @@ fdnri_block at the three corners with the fit of fea1d7a:
 The constant-term rows are missed on arm 2 at every corner and on arm 4 at
 tt and ss_cold, and arm 2's loss at half the edge at ss_cold (0.217 %).
 
+### What is left on transistors
+
+Block copies of fea1d7a (fdnri_block's deck with one change each, run with
+ngspice from the signoff run folder and fitted with the fit of fea1d7a; not
+committed):
+
+| Run | Corner | Change | Arm 2 constant, loss at half the edge, radius | Arm 4 |
+|---|---|---|---|---|
+| Q1 | tt | every switch ideal (3 kOhm, 1 kOhm) | +0.163 fF, 0.282 %, 1.00018 | +0.102 fF, 0.400 % |
+| Q1 | ss_cold | the same | +0.285 fF, 0.341 %, 1.00021 | +0.189 fF, 0.427 % |
+| Q2 | tt | beafil_ampi an ideal follower (gain 1e5) | +0.009 fF, 0.360 %, 0.99978 | +0.025 fF, 0.415 % |
+| Q2 | ss_cold | the same | +0.040 fF, 0.252 %, 0.99984 | +0.048 fF, 0.311 % |
+| G1 | tt | G1a 400 ns instead of 267, p2 652 ns instead of 785 | +0.171 fF, 0.112 % | +0.085 fF, 0.127 % |
+| G1 | ss_cold | the same | +0.140 fF, 0.096 % | +0.124 fF, 0.160 % |
+| G2 | ss_cold | beafil_clkgeni's own ss_cold timing (p1 717, g1a 360, g1b 50, p2 715, g2b 50 ns) | +0.390 fF, 0.499 %, 1.00031 | +0.217 fF, 0.173 % |
+
+So the constant term left is the transistor buffer's, not the switches':
+with an ideal follower it is within 0.05 fF at both corners. Part of it is
+the buffer's settling in G1a, which the charge equations predict (0.115 fF
+for half a percent left of the G1a step with 24 fF on the buffer input): a
+G1a of 400 ns takes arm 2 at ss_cold from +0.442 to +0.140 fF and its loss
+from 0.217 to 0.096 %. The loss with an ideal follower is higher (0.25 to
+0.36 %) because the arrays are predistorted for the transistor buffer's input
+capacitance, which the ideal follower does not have.
+
+Two findings about the bench itself:
+
+- fdnri_block drives the phases with beafil_clkgeni's tt timing at every
+  corner. With clkgeni's ss_cold timing (G2), which has a shorter p1 and p2
+  and a longer G1a, arm 2 reads +0.390 fF and 0.499 %, against +0.442 fF and
+  0.217 % with the tt timing at the same corner: the bench's ss_cold figures
+  are not those of the product's clock.
+- At ss_cold the fit leaves a residual of about 800 aC a period (60 aC at
+  tt), and arm 2's loss moves from 0.217 to 0.365 % when the buffer output
+  is read 20 ns before p1 falls instead of 10: the buffer is still moving at
+  the end of p1 there. On G2 the first fit of fea1d7a read the buffer in the
+  middle of p1's falling edge (its last sample above half was at 1.507 V
+  of 3.0), so the fit now reads node and buffer at the last
+  sample with p1 above 90 % of its high level, and the meter at the first
+  sample below 10 %; on the records of fdnri_block the figures move by
+  0.0002 fF at most.
+
 Two more points from the same work:
 
 - The fit with the product's clock chain (level shifters, beafil_clkgeni,
