@@ -55,21 +55,21 @@ output, for the new clock generator).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| main_pass | 2 kHz gain error | at most 0.3 dB | 0.236 (met; -6.305 dB) |  |  | response, CI run of 76b0675 |
-| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | stops at 1.9 us | stops at 17 us | response, CI run of 76b0675 |
-| main_stop | attenuation at 32 kHz | at least 50 dB | 52.1 | stops at 1.9 us | stops at 17 us | response, CI run of 76b0675 |
-| stop_40k | attenuation at 40 kHz | at least 50 dB | 52.17 | stops at 1.9 us | stops at 17 us | response, signoff sim of 4d2c37e |
-| stop_100k | attenuation at 100 kHz | at least 50 dB | 51.44 | stops at 1.9 us | stops at 17 us | response, signoff sim of 4d2c37e |
-| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | 4 samples stop, the fifth rails (68.9 dB; missed) |  |  | response, CI run of 76b0675 |
-| idd | supply current | at most 400 uA | 194.7 |  |  | response, CI run of 76b0675 |
-| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -49.6 (missed) | stops at 1.9 us | stops at 17 us | thd, CI run of 76b0675 |
-| pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of 76b0675 |
-| pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of 76b0675 |
-| pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of 76b0675 |
+| main_pass | 2 kHz gain error | at most 0.3 dB | 0.238 (met; -6.308 dB) |  |  | response, CI run of b624b39 |
+| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
+| main_stop | attenuation at 32 kHz | at least 50 dB | 52.1 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
+| stop_40k | attenuation at 40 kHz | at least 50 dB | 52.17 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
+| stop_100k | attenuation at 100 kHz | at least 50 dB | 51.44 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
+| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | 4 samples stop, the fifth rails (68.9 dB; missed) |  |  | response, CI run of b624b39 |
+| idd | supply current | at most 400 uA | 194.7 |  |  | response, CI run of b624b39 |
+| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -49.6 (missed) | stops at 1.9 us | stops at 17 us | thd, CI run of b624b39 |
+| pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of b624b39 |
+| pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of b624b39 |
+| pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of b624b39 |
 | (DR-8) | buffer DC gain, FDNR / output | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, CI run of 2a4f253 |
-| startup | bias start-up | at most 20 us | 1.14 | 1.17 | 1.12 | bias_start, CI run of 76b0675 |
-| dr | dynamic range estimate | at least 64 dB | 44.6 (missed) | 45.7 | 43.8 | noise, CI run of 76b0675 |
-| seq_reset | unknown outputs after reset | 0 | 0 |  |  | seq_reset, CI run of 76b0675 |
+| startup | bias start-up | at most 20 us | 1.14 | 1.17 | 1.12 | bias_start, CI run of b624b39 |
+| dr | dynamic range estimate | at least 64 dB | 44.6 (missed) | 45.7 | 43.8 | noise, CI run of b624b39 |
+| seq_reset | unknown outputs after reset | 0 | 0 |  |  | seq_reset, CI run of b624b39 |
 | model_*, model_agree, seq_bench, seq_flow rows |  |  | not built |  |  |  |
 
 The two-island FDNR and its blocks, on their own benches (signoff/review.toml):
@@ -136,10 +136,11 @@ estimated wire and bottom-plate loads. The whole circuit filters on
 transistors at tt with its 2 kHz gain within the limit. Open: the two-island
 FDNR's block fit (its constant term, arm 2's loss at ss_cold) and its offset null, then the swap, and
 in the product the
-whole-circuit runs stop at ss_cold, ff_hot and in the mismatch samples, THD is 10 dB
+whole-circuit runs stop or run out of time at ss_cold, ff_hot and in the mismatch samples, THD is 10 dB
 short, the FDNRs' hold-node noise holds the dynamic range near 45 dB, and a
 whole-circuit run takes about 50 minutes at tt (doc/notes/whole-circuit-runtime.md).
-CI took 57 minutes on 8 cores (CI run of 76b0675); a 2-core machine would not
+CI took 76 minutes on 8 cores (CI run of b624b39, most of it the whole-circuit
+response run at ss_cold up to its 70-minute cap); a 2-core machine would not
 finish it within 120 minutes.
 The rows that are not met, and every part not built yet, are listed in
 signoff/pending with their reasons and best figures.
