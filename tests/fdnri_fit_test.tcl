@@ -5,8 +5,8 @@
 # same record through a copy of the fit with a deliberate test bug
 # (tests/cases/fdnri_fit_meter_in_p1.patch), which the comparison must catch.
 #
-# About six minutes of one core for the run; needs build/netlist (make netlist)
-# and PDK_ROOT.
+# About six minutes of one core: some 20 s of ngspice, the rest the two fits of
+# the record; needs build/netlist (make netlist) and PDK_ROOT.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
