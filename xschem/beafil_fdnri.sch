@@ -85,13 +85,21 @@ C {devices/lab_pin.sym} 220 50 0 0 {name=l12 lab=vss}
 N 140 0 140 350 {lab=bin}
 N 260 0 260 310 {lab=J}
 C {beafil_tg.sym} 400 0 0 0 {name=XS4}
-T {t stray is a leak on J: small} 350 -100 0 0 0.18 0.18 {}
+T {C2 empties into J: two in parallel} 350 -100 0 0 0.18 0.18 {}
 C {devices/lab_pin.sym} 380 -50 0 0 {name=l13 lab=p1}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l14 lab=p1b}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 420 50 0 0 {name=l16 lab=vss}
 N 340 0 340 390 {lab=t}
 N 460 0 460 310 {lab=J}
+N 340 390 340 800 {lab=t}
+N 460 310 460 800 {lab=J}
+C {beafil_tg.sym} 400 800 0 0 {name=XS4B}
+C {devices/lab_pin.sym} 380 750 0 0 {name=l13b lab=p1}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l14b lab=p1b}
+C {devices/lab_pin.sym} 380 850 0 0 {name=l15b lab=vdd}
+C {devices/lab_pin.sym} 420 850 0 0 {name=l16b lab=vss}
+T {S4's second half: one alone leaves 1e-3 of the step at the end of p1 at ss_cold, a wide one puts the loss at ff_hot over 0.2 %} 250 900 0 0 0.18 0.18 {}
 C {beafil_tgw.sym} 600 0 0 0 {name=XS5}
 T {g meets driven nodes only: wide} 550 -100 0 0 0.18 0.18 {}
 C {devices/lab_pin.sym} 580 -50 0 0 {name=l17 lab=p1}
