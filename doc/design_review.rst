@@ -280,9 +280,15 @@ transistor-level filter. Its findings and where each stands:
        +0.12 to +0.44 fF and 0.089 to 0.217 % at half the edge, arm 4
        +0.095 to +0.344 fF; with an ideal follower the constant term is
        within 0.05 fF, so it is the buffer's, partly its G1a settling
-       (arm 2 +0.14 fF and 0.096 % at ss_cold with G1a 400 ns). The block
-       bench uses the clock's tt timing at every corner (listed,
-       fdnri_block_timing). The product still has the four-capacitor FDNR
+       (arm 2 +0.14 fF and 0.096 % at ss_cold with G1a 400 ns). With the
+       block bench timed by beafil_clkgeni at each corner, S4 as one small
+       gate left 1.1e-3 of the step at the end of p1 at ss_cold (DR-12 asks
+       2e-4), because C2 empties into J through it; as two gates in
+       parallel (fdnri_block, signoff sim of e162fe0) every loss and radius
+       row holds at every corner (arm 2 loss at half the edge 0.041 to
+       0.146 %) and the constant term reads +0.07 to +0.17 fF (missed,
+       listed). amp_loop's phase-1 step has no switches, so its 76 ppm at
+       ss_cold did not show this. The product still has the four-capacitor FDNR
    * - R-4
      - Amplifier random offset 2 mV from a 20/0.5 um mirror.
      - mismatch samples; loops offset print

@@ -76,12 +76,12 @@ The two-island FDNR and its blocks, on their own benches (signoff/review.toml):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| FDNR2 constant term | within 0.1 fF | +0.198 (missed) | +0.442 (missed) | +0.123 (missed) | fdnri_block, signoff sim of fea1d7a |
-| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.089 / 0.044 / 0.026 | 0.217 (missed) / 0.108 / 0.064 | 0.146 / 0.073 / 0.043 | fdnri_block, signoff sim of fea1d7a |
-| FDNR2 zero radius | at least 0.999 | 1.0001 | 1.0001 | 0.99991 | fdnri_block, signoff sim of fea1d7a |
-| FDNR4 constant term | within 0.1 fF | +0.130 (missed) | +0.344 (missed) | +0.095 | fdnri_block, signoff sim of fea1d7a |
-| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.126 / 0.063 / 0.037 | 0.171 / 0.085 / 0.050 | 0.109 / 0.054 / 0.032 | fdnri_block, signoff sim of fea1d7a |
-| FDNR4 zero radius | at least 0.999 | 1.0001 | 1.0001 | 0.99993 | fdnri_block, signoff sim of fea1d7a |
+| FDNR2 constant term | within 0.1 fF | +0.164 (missed) | +0.068 | +0.166 (missed) | fdnri_block, signoff sim of e162fe0 |
+| FDNR2 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.041 / 0.021 / 0.012 | 0.135 / 0.067 / 0.040 | 0.146 / 0.073 / 0.043 | fdnri_block, signoff sim of e162fe0 |
+| FDNR2 zero radius | at least 0.999 | 0.99997 | 0.99992 | 0.99991 | fdnri_block, signoff sim of e162fe0 |
+| FDNR4 constant term | within 0.1 fF | +0.140 (missed) | +0.139 (missed) | +0.158 (missed) | fdnri_block, signoff sim of e162fe0 |
+| FDNR4 loss at 0.5 / 1.0 / 1.68 times the edge | below 0.2 % | 0.016 / 0.008 / 0.005 | 0.065 / 0.032 / 0.019 | 0.085 / 0.042 / 0.025 | fdnri_block, signoff sim of e162fe0 |
+| FDNR4 zero radius | at least 0.999 | 1.0000 | 1.0000 | 0.99995 | fdnri_block, signoff sim of e162fe0 |
 | beafil_ampi phase margin, worst phase and arm | at least 55 deg | 59.5 | 62.5 | 56.8 | amp_loop, signoff sim of 0789899 |
 | beafil_ampi gain-bandwidth, phase-2 load | at least 5 MHz | 6.24 | 5.26 | 7.63 | amp_loop, signoff sim of 0789899 |
 | beafil_ampi DC gain | at least 74 dB | 77.05 | 77.34 | 76.74 | amp_loop, signoff sim of 0789899 |
@@ -108,10 +108,12 @@ bench's own: it read the charge meter inside p1, while CR still drew current
 from the moving node, which an arm of ideal switches and an ideal follower
 read as +1.30 fF where the charge equations give none (a known-answer test,
 tests/fdnri_fit_test.tcl, now runs that arm and a copy of the fit with the
-old reading). Read after p1 falls, the transistor arm leaves +0.09 to
-+0.44 fF, which block copies put in the buffer, partly its settling in G1a;
-the block bench still times the phases as the clock generator does at tt at
-every corner (doc/notes/fdnr-two-island-first-cut.md).
+old reading). Since e162fe0 the block bench times its phase sources from
+beafil_clkgeni at each corner, and S4, through which C2 empties into island J
+in p1, is two gates in parallel: as one small gate it left 1.1e-3 of the step
+unsettled at the end of p1 at ss_cold (doc/notes/fdnr-phase1-switch.md).
+Every loss and radius row of the arm is now met at every corner; the constant
+term, +0.07 to +0.17 fF, is not.
 
 The charge equations of the two-island arm (`make fdnr`, tests/fdnr_arm_test.tcl)
 give no constant term and a zero radius of 1 for any capacitor error, no DC
@@ -134,7 +136,7 @@ the two-island FDNR's block fit; doc/design_review.rst has their results.
 Every block is transistors from xschem, with junction areas on every MOS and
 estimated wire and bottom-plate loads. The whole circuit filters on
 transistors at tt with its 2 kHz gain within the limit. Open: the two-island
-FDNR's block fit (its constant term, arm 2's loss at ss_cold) and its offset null, then the swap, and
+FDNR's constant term and its offset null, then the swap, and
 in the product the
 whole-circuit runs stop or run out of time at ss_cold, ff_hot and in the mismatch samples, THD is 10 dB
 short, the FDNRs' hold-node noise holds the dynamic range near 45 dB, and a

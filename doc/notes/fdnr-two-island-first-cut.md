@@ -301,3 +301,6 @@ Two more points from the same work:
   minimum switch the pull leaves part of VJ each time (J at 1.8776 V after the
   first g2b, 1.9001 V before release), which the third review round found to
   do no harm.
+
+The phase-1 settling through S4 and the block bench's timing from
+beafil_clkgeni at each corner follow in doc/notes/fdnr-phase1-switch.md.
