@@ -1,7 +1,8 @@
 # Known answer of the two-island FDNR fit (bench/fdnri_fit.tcl): the product's
 # capacitor arrays around an arm of ideal switches and an ideal follower
-# (tests/cases/fdnri_ideal.sp), run in ngspice, fitted by the bench's own
-# script and compared with the charge equations for the same arm. Then the
+# (tests/cases/fdnri_ideal.sp, with the phase sources, drive, charge meters and
+# transient of bench/fdnri_block.sp put in), run in ngspice, fitted by the
+# bench's own script and compared with the charge equations for the same arm. Then the
 # same record through a copy of the fit with a deliberate test bug
 # (tests/cases/fdnri_fit_meter_in_p1.patch), which the comparison must catch.
 #
@@ -22,6 +23,35 @@ proc fit_terms {script record} {
         dict set r $k $v
     }
     return $r
+}
+
+# The bench's phase sources (without their complements), its drive and charge
+# meters, and the transient that writes its record
+proc bench_sections {path} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set phases {}
+    set drive {}
+    set record {}
+    set part none
+    foreach line $lines {
+        if {[regexp {^\.param (tp|dg1a|wp1)=} $line] || [regexp {^[vr](p1|g1a|g1b|p2|g2b) } $line]} {
+            lappend phases $line
+        }
+        switch -regexp -- $line {
+            {^\* DRIVE$} { set part drive }
+            {^x2 } { set part none }
+            {^\* FIT RECORD$} { set part record }
+            {^\.endc} { set part none }
+        }
+        if {$part eq "drive"} { lappend drive $line }
+        if {$part eq "record" && ![string match {*$timing*} $line]} { lappend record $line }
+    }
+    if {[llength $phases] != 13} { error "found [llength $phases] of the 13 phase lines in $path" }
+    if {[llength $drive] < 10} { error "no drive and meter section in $path" }
+    if {[llength $record] < 5} { error "no fit record section in $path" }
+    list @PHASES@ [join $phases \n] @DRIVE@ [join [lrange $drive 0 end-1] \n] @RECORD@ [join $record \n]
 }
 
 if {[catch {
@@ -49,6 +79,7 @@ if {[catch {
     set deck [read $f]
     close $f
     set deck [string map [list "cornerCAP.lib" [file join $models cornerCAP.lib]] $deck]
+    set deck [string map [bench_sections [file join $root bench fdnri_block.sp]] $deck]
     set out [open [file join $dir run.sp] w]
     puts -nonewline $out $deck
     close $out

@@ -41,46 +41,25 @@ cbin bin vcm 1e-18
 .model sww sw vt=1.65 vh=0 ron=1k roff=1e15
 
 * SUPPLIES AND PHASES
-* the phase timing of bench/fdnri_block.sp at tt, from 20 us
+* the phase sources of bench/fdnri_block.sp with its default timing (the clock
+* generator's at tt), from 20 us; tests/fdnri_fit_test.tcl puts them here
 vcm vcm 0 {vcm}
 vss vss 0 0
 vdd vdd 0 3.3
-.param tp=2u ts=20u tr=2n
-vp1 p1 0 PULSE(0 {vh} {ts+212n} {tr} {tr} {788n-tr} {tp})
-vg1a g1a 0 PULSE(0 {vh} {ts+1014n} {tr} {tr} {267n-tr} {tp})
-vg1b g1b 0 PULSE(0 {vh} {ts+1295n} {tr} {tr} {38n-tr} {tp})
-vp2 p2 0 PULSE(0 {vh} {ts+1347n} {tr} {tr} {785n-tr} {tp})
-vg2b g2b 0 PULSE(0 {vh} {ts+2146n} {tr} {tr} {38n-tr} {tp})
+@PHASES@
 * the islands are never reset here
 virs irs 0 0
 vjrs jrs 0 0
 
-* DRIVE AND CHARGE METERS, as in bench/fdnri_block.sp
-.param t0=84u
-bsrc src 0 V = {vcm} + (time > t0 ? 0.05*(sin(2*pi*1.5e3*(time-t0)) + sin(2*pi*9.9e3*(time-t0))
-+ + sin(2*pi*19.8e3*(time-t0)) + sin(2*pi*25.74e3*(time-t0))) : 0)
-vm2 src n2m 0
-vm4 src n4m 0
-r2 n2m n2 100
-r4 n4m n4 100
-fq2 0 qm2 vm2 1
-cq2 qm2 0 10p
-sq2 qm2 0 qrst 0 swqrst
-fq4 0 qm4 vm4 1
-cq4 qm4 0 10p
-sq4 qm4 0 qrst 0 swqrst
-vqrst qrst 0 PWL(0 1 10n 1 11n 0)
-.model swqrst sw vt=0.5 vh=0 ron=1 roff=1e15
+* DRIVE AND CHARGE METERS
+* those of bench/fdnri_block.sp, put here by tests/fdnri_fit_test.tcl
+@DRIVE@
 
 x2 n2 0 vcm p1 0 p2 0 g1a 0 g1b 0 g2b 0 irs 0 jrs 0 vdd vss beafil_fdnr2i
 x4 n4 0 vcm p1 0 p2 0 g1a 0 g1b 0 g2b 0 irs 0 jrs 0 vdd vss beafil_fdnr4i
 
 .control
 set num_threads=1
-tran 10n 700u 0 10n
-let q2 = 10p*v(qm2)
-let q4 = 10p*v(qm4)
-linearize v(p1) v(n2) v(x2.u) q2 v(n4) v(x4.u) q4
-wrdata fdnri_fit.txt v(p1) v(n2) v(x2.u) q2 v(n4) v(x4.u) q4
+@RECORD@
 .endc
 .end
