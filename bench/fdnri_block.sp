@@ -3,7 +3,7 @@ beafil fdnri_block: the two-island FDNRs fitted with phases from sources
 * through 100 Ohm with 2 ns edges. It runs the block in a few minutes where the
 * clock chain takes over an hour. A first run of 16 us times beafil_clkgeni at
 * the corner on the lines of clkgeni_run; the sources then take its widths and
-* offsets, and the clock is stopped for the fit.
+* offsets, and the fit run leaves the clock chain out.
 * The record holds p1, then node, buffer output and the charge the node gave,
 * for each arm; bench/fdnri_fit.tcl reads node and buffer at the end of each p1
 * and the meter after p1 falls.

@@ -142,7 +142,8 @@ whole-circuit runs stop or run out of time at ss_cold, ff_hot and in the mismatc
 short, the FDNRs' hold-node noise holds the dynamic range near 45 dB, and a
 whole-circuit run takes about 50 minutes at tt (doc/notes/whole-circuit-runtime.md).
 CI took 76 minutes on 8 cores (CI run of b624b39, most of it the whole-circuit
-response run at ss_cold up to its 70-minute cap); a 2-core machine would not
+response run at ss_cold up to its 70-minute cap) and 77 minutes in the CI run
+of 5b048a6, with the same whole-circuit figures; a 2-core machine would not
 finish it within 120 minutes.
 The rows that are not met, and every part not built yet, are listed in
 signoff/pending with their reasons and best figures.
