@@ -17,10 +17,10 @@ settles to 1.6e-5 in the same record.
 
 In p1, C2 sits between g, which S5 ties to the buffer output, and t, which S4
 ties to island J. With u following J, C2 has to empty into J through S4, and
-S4 was the smallest transmission gate (0.5 by 0.45 um n, 1.5 by 0.4 um p):
-about 10 kOhm at ss_cold against C2 in series with Cj, so the loop of C2,
-S4 and the buffer closes at the switch's time constant rather than the
-buffer's. The buffer bench's phase-1 step (amp_loop, settle_p1 76 ppm at
+S4 was the smallest transmission gate (0.5 by 0.45 um n, 1.5 by 0.4 um p).
+Against C2 in series with Cj (about 7 pF) the 157 ns would take about
+22 kOhm, which was inferred and not read from the gate itself; the arm then
+settles at the switch's time constant rather than the buffer's. The buffer bench's phase-1 step (amp_loop, settle_p1 76 ppm at
 ss_cold) ties the islands to the buffer without switches, so it could not
 see this.
 
