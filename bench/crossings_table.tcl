@@ -12,6 +12,7 @@ set blocks {
     bias_start beafil_bias
     ls_pwrgood_op beafil_ls/pwrgood
     supply_order_blocks beafil_ls/pwrgood
+    pwrgood_release beafil_ls/pwrgood
 }
 
 proc slurp {path} {
