@@ -59,10 +59,13 @@ review: netlist seq
 	signoff sim bench/review.toml review_supply_a --corner tt
 	signoff sim bench/review.toml review_supply_b --corner tt
 
-# each block's shortest bench at the crossing corners, outside CI; signoff's
-# verdict is left to the table, which counts a bench that stopped as missed
+# each block's shortest bench at the crossing corners, and power-good's release
+# over every crossing of MOS, passive and temperature corners, outside CI;
+# signoff's verdict on the blocks is left to the table, which counts a bench
+# that stopped as missed
 crossings: netlist
 	signoff run -j 2 --out build/crossings bench/crossings.toml 2>&1 | tee build/crossings.log
+	signoff run -j 2 --out build/pwrgood_grid bench/pwrgood_grid.toml 2>&1 | tee build/pwrgood_grid.log
 	tclsh bench/crossings_table.tcl build/crossings/report.json bench/crossings.toml
 
 # the project's own tests

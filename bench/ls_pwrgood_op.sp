@@ -27,7 +27,7 @@ Xpg_off 0 force_off rstn_off vdd_off 0 beafil_pwrgood
 set num_threads=1
 save v(vdd) v(vddd) v(in) v(out) v(outb) v(force) v(rstn) v(force_off)
 + v(xls.latch) v(xls.latchb) v(xls.foot) v(xls.inb) v(xls.forceb)
-+ v(xpg.upper) v(xpg.tap) v(xpg.lower) v(xpg.vdd_low) v(xpg.vddd_low) v(xpg.release) v(xpg.fault)
++ v(xpg.tap) v(xpg.lower) v(xpg.vdd_low) v(xpg.vddd_low) v(xpg.release) v(xpg.fault)
 + v(xpg_off.tap) v(xpg_off.vdd_low) v(xpg_off.vddd_low)
 + i(Vmeas_pg) i(Vmeas_ls) i(Vmeasd_ls) i(Vdd_off)
 + @n.xpg.xmpdet.nsg13_hv_pmos[ids] @n.xpg.xmpddd.nsg13_hv_pmos[ids]
@@ -96,7 +96,6 @@ let failed = failed + (i_pg le -1) + (i_det le -1) + (i_ddd le -1)
 let pg_idd_ua = i_pg*1e6
 let pg_mpdet_ua = abs(i_det)*1e6
 let pg_mpddd_ua = abs(i_ddd)*1e6
-let pg_upper_v = -1
 let pg_tap_v = -1
 let pg_lower_v = -1
 let pg_vdd_low_v = -1
@@ -104,7 +103,6 @@ let pg_vddd_low_v = -1
 let pg_release_v = -1
 let pg_force_v = -1
 let pg_rstn_v = -1
-meas tran pg_upper_v find v(xpg.upper) at=65u
 meas tran pg_tap_v find v(xpg.tap) at=65u
 meas tran pg_lower_v find v(xpg.lower) at=65u
 meas tran pg_vdd_low_v find v(xpg.vdd_low) at=65u
@@ -112,7 +110,7 @@ meas tran pg_vddd_low_v find v(xpg.vddd_low) at=65u
 meas tran pg_release_v find v(xpg.release) at=65u
 meas tran pg_force_v find v(force) at=65u
 meas tran pg_rstn_v find v(rstn) at=65u
-let failed = failed + (pg_upper_v le -1) + (pg_tap_v le -1) + (pg_lower_v le -1)
+let failed = failed + (pg_tap_v le -1) + (pg_lower_v le -1)
 let failed = failed + (pg_vdd_low_v le -1) + (pg_vddd_low_v le -1) + (pg_release_v le -1)
 let failed = failed + (pg_force_v le -1) + (pg_rstn_v le -1)
 * the rest of the block is static CMOS and draws leakage only
@@ -155,7 +153,6 @@ echo "pg_idd_ua = $&pg_idd_ua"
 echo "pg_mpdet_ua = $&pg_mpdet_ua"
 echo "pg_mpddd_ua = $&pg_mpddd_ua"
 echo "pg_divider_ua = $&pg_divider_ua"
-echo "pg_upper_v = $&pg_upper_v"
 echo "pg_tap_v = $&pg_tap_v"
 echo "pg_lower_v = $&pg_lower_v"
 echo "pg_vdd_low_v = $&pg_vdd_low_v"
