@@ -77,11 +77,10 @@ First review
      - review rows pg_* on supply_order_blocks at three corners; benches
        review_supply_a and review_supply_b (make review)
      - whole circuit at tt: 0.81 uA with vddd at 0 and precharge asserted;
-       ready 282 clocks after vdd reached 90%, never high before. A switch
-       that opens the power-good divider while vddd is low met the 1 uA
-       budget on the block bench (0.34 nA at ff_hot) but made the whole
-       circuit stop at its bias enable, so it is not in the product
-       (doc/notes/power-good-divider-switch.md)
+       ready 282 clocks after vdd reached 90%, never high before (a run of
+       the former power-good cell). Block bench: power-good and one level
+       shifter draw 0.61, 0.47 and 0.83 uA with vddd at 0 at tt, ss_cold and
+       ff_hot (supply_order_blocks, signoff sim of af694cf)
    * - DR-6
      - serious
      - The stopband measured from 1.6 times the design edge fails the ideal
@@ -367,10 +366,15 @@ transistor-level filter. Its findings and where each stands:
      - Irregular leaf cells typed out by a schematic writer, labels without
        wires.
      - the cells as schematics; xschem/gen/ removed
-     - beafil_ls, beafil_bias, beafil_ampi, beafil_ampouti, beafil_clkgeni and
-       the two-island cells are schematics with wires; xschem/gen/ still types
-       out the product's beafil_amp, beafil_ampout, beafil_clkgen,
-       beafil_pwrgood and beafil_phsel until the swap
+     - beafil_ls, beafil_bias, beafil_pwrgood, beafil_ampi, beafil_ampouti,
+       beafil_clkgeni and the two-island cells are schematics with wires;
+       xschem/gen/ still types out the product's beafil_amp, beafil_ampout,
+       beafil_clkgen and beafil_phsel until the swap
+   * - R-16
+     - Slow NMOS with bcs resistors: power-good never releases at 3.0 V.
+     - pwrgood_release (pg_release, pg_force_held); bench/pwrgood_grid.toml
+     - divider of rhigh alone; release 1.81 to 2.79 V over every crossing
+       (doc/notes/power-good-release-corners.md)
 
 Third round: the offset state reached in precharge
 --------------------------------------------------
@@ -439,25 +443,27 @@ Crossing corners
 Each block's shortest bench was run once outside CI at the crossings that the
 specified ranges allow, with the same limits as the review and specification
 rows and two rows of our own on ls_pwrgood_op (`make crossings`,
-bench/crossings.toml). The corners are ss MOS at -40 C
-and ff MOS at 85 C, both at 3.0 V with typical passives (ss_cold_3v0,
-ff_hot_3v0), and at 27 C and 3.3 V the slow MOS with bcs resistors and
-capacitors (ss_bcs_rc) and the fast MOS with wcs ones (ff_wcs_rc). vddd is
-1.08 V at 3.0 V and 1.2 V at 3.3 V, vcm 1.9 V. The whole-circuit runs, the
-FDNR fits and the mismatch and typical-only rows are left out.
+bench/crossings.toml). The corners are ss MOS at -40 C and ff MOS at 85 C,
+both at 3.0 V with typical passives (ss_cold_3v0, ff_hot_3v0); at 27 C and
+3.3 V the slow MOS with bcs resistors and capacitors (ss_bcs_rc) and the fast
+MOS with wcs ones (ff_wcs_rc); and the slow MOS with bcs passives at 3.0 V at
+-40, 27 and 85 C (ss_bcs_cold_3v0, ss_bcs_3v0, ss_bcs_hot_3v0), where the
+power-good divider's tap sat lowest against its detector's threshold. vddd
+is 1.08 V at 3.0 V and 1.2 V at 3.3 V, vcm 1.9 V. The whole-circuit runs, the
+FDNR fits and the mismatch and typical-only rows are left out. Power-good's
+release bench also runs over every crossing of tt, ss and ff MOS with
+typical, bcs and wcs passives at -40, 27 and 85 C and vddd of 1.08 and
+1.32 V (bench/pwrgood_grid.toml): force falls at 1.81 to 2.79 V and rises
+again at 1.67 to 2.61 V, and it is released with vdd held at 3.0 V in every
+case (signoff run of af694cf, SIGNOFF PASS).
 
-The run is the command of `make crossings` (signoff run with two cores) on
-branch wip_cross at 40ed8fe with the configuration and benches of a981e08,
-except for the ls_pwrgood_op mend below, which came after it. ls_pwrgood_op
-stopped at every corner on a probe of a node that the product's power-good
-cell does not have (doc/notes/crossings-ls-pwrgood-bench.md). The bench was
-mended and rerun alone at a981e08 (signoff sim, four corners), and its figures
-below are from that rerun. Figures come from the schematic. A cell shows the
-worst value of the block's rows at that corner.
+The run is the command of `make crossings` on the configuration and benches
+of af694cf, with five cores instead of two. Figures come from the schematic.
+A cell shows the worst value of the block's rows at that corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 22 10 10 10 10 12 8
+   :widths: 12 12 18 8 8 8 8 8 8 8 10 6
 
    * - Block
      - Bench
@@ -466,6 +472,9 @@ worst value of the block's rows at that corner.
      - ff_hot_3v0
      - ss_bcs_rc
      - ff_wcs_rc
+     - ss_bcs_cold_3v0
+     - ss_bcs_3v0
+     - ss_bcs_hot_3v0
      - Limit
      - Result
    * - beafil_amp, beafil_ampout
@@ -475,42 +484,57 @@ worst value of the block's rows at that corner.
      - 57.1 / 59.0 / 83.1
      - 59.1 / 60.9 / 82.7
      - 55.6 / 57.8 / 84.6
+     - 66.4 / 68.3 / 83.4
+     - 64.8 / 66.6 / 82.7
+     - 63.3 / 65.0 / 82.2
      - at least 55
      - met
    * - beafil_ampi, beafil_ampouti
      - amp_loop
      - least phase margin of the five loops (deg)
-     - 63.3
-     - 61.8
      - 60.9
-     - 63.9
+     - 58.4
+     - 57.0
+     - 61.7
+     - 59.0
+     - 56.8
+     - 55.6
      - at least 55
      - met
    * - beafil_ampi
      - amp_loop
      - gain-bandwidth (MHz), DC gain (dB)
-     - 6.80, 89.0
-     - 6.49, 88.6
-     - 8.18, 89.4
-     - 5.61, 89.7
+     - 6.38, 77.1
+     - 6.01, 76.1
+     - 7.64, 76.8
+     - 5.21, 77.2
+     - 7.88, 76.8
+     - 7.52, 76.3
+     - 7.29, 75.7
      - 5 MHz, 74 dB
      - met
    * - beafil_ampi
      - amp_loop
      - phase 1 residue (ppm)
-     - 24
-     - 32
-     - 22
-     - 24
+     - 56
+     - 84
+     - 66
+     - 54
+     - 58
+     - 68
+     - 72
      - at most 200
      - met
    * - beafil_ampi, beafil_ampouti
      - amp_loop
      - follower range, FDNR / output buffer (V)
-     - 0.42-2.99 / 0.24-2.98
-     - 0.32-2.98 / 0.03-2.97
-     - 0.45-3.28 / 0.18-3.28
-     - 0.30-3.29 / 0.07-3.28
+     - 0.73-2.90 / 0.24-2.98
+     - 0.57-2.84 / 0.03-2.97
+     - 0.73-3.15 / 0.18-3.28
+     - 0.56-3.19 / 0.07-3.28
+     - 0.74-2.89 / 0.24-2.98
+     - 0.74-2.85 / 0.16-2.97
+     - 0.74-2.82 / 0.13-2.96
      - 1.24-2.56 / 1.65-2.15
      - met
    * - beafil_bias
@@ -520,11 +544,17 @@ worst value of the block's rows at that corner.
      - 1.31
      - 1.14
      - 1.12
+     - 1.10
+     - 1.23
+     - 1.34
      - at most 20
      - met
    * - beafil_clkgen
      - clkgen_stop
      - phases with run low, clock stopped high and low
+     - 0 V / vdd
+     - 0 V / vdd
+     - 0 V / vdd
      - 0 V / vdd
      - 0 V / vdd
      - 0 V / vdd
@@ -538,6 +568,9 @@ worst value of the block's rows at that corner.
      - 31.8, 0.964, 3.51
      - 25.1, 0.970, 3.96
      - 25.3, 0.971, 2.85
+     - 22.2, 0.973, 3.69
+     - 28.6, 0.966, 4.20
+     - 34.3, 0.960, 4.69
      - 10-50, 0.9, 5
      - met
    * - beafil_phsel
@@ -547,29 +580,53 @@ worst value of the block's rows at that corner.
      - 1, 33.0, 1.64
      - 1, 26.7, 2.01
      - 1, 26.2, 1.37
+     - 1, 23.6, 1.92
+     - 1, 30.3, 2.14
+     - 1, 36.2, 2.34
      - 1, 5, 5
      - met
    * - beafil_ls, beafil_pwrgood
      - supply_order_blocks
      - supply current with vddd at 0 (uA); force, rstn and shifter levels
-     - 0.71
-     - 0.70
-     - 0.88
-     - 0.75
+     - 0.52
+     - 0.54
+     - 0.69
+     - 0.57
+     - 0.60
+     - 0.59
+     - 0.61
      - 1 uA; 0.1 V, 2.9 V
      - met
    * - beafil_ls, beafil_pwrgood
-     - ls_pwrgood_op (rerun)
+     - ls_pwrgood_op
      - force (V), rstn (V) with both supplies up
      - 0.00, 1.08
      - 0.00, 1.08
      - 0.00, 1.20
      - 0.00, 1.20
+     - 0.00, 1.08
+     - 0.00, 1.08
+     - 0.00, 1.08
      - 0.1 V, 0.97 V
+     - met
+   * - beafil_ls, beafil_pwrgood
+     - pwrgood_release
+     - vdd at which force falls and rises again (V); force and rstn held at the corner's supply
+     - 2.79, 2.61
+     - 1.81, 1.67
+     - 2.54, 2.37
+     - 2.13, 1.98
+     - 2.79, 2.61
+     - 2.54, 2.37
+     - 2.24, 2.08
+     - 2.9 V, 1.6 V; 0.1 V, 0.97 V
      - met
    * - beafil_clkgeni
      - clkgeni_stop
      - steps and complements with run low
+     - 0 V / vdd
+     - 0 V / vdd
+     - 0 V / vdd
      - 0 V / vdd
      - 0 V / vdd
      - 0 V / vdd
@@ -583,29 +640,33 @@ worst value of the block's rows at that corner.
      - 0.821, 31, 11.5-11.9, 2.39-3.08
      - 0.830, 29, 10.3-10.9, 2.48-3.85
      - 0.732, 48, 17.7-18.2, 1.98-2.54
+     - 0.819, 31, 11.0-11.5, 2.29-3.67
+     - 0.841, 27, 9.3-9.9, 2.61-4.09
+     - 0.859, 24, 8.1-8.6, 2.95-4.46
      - 0.7, 25-75, 10-50, 0.5-5
-     - met
+     - missed
    * - beafil_clkgeni
      - clkgeni_run
-     - G1a in buffer time constants of 58 ns, the buffer before 0789899 (clki_g1a_tau)
-     - 4.92 (0.285 us)
-     - (3.77)
-     - (3.53)
-     - (5.84)
+     - G1a in buffer time constants of 64 ns (clki_g1a_tau)
+     - 4.46 (0.285 us)
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
      - at least 6, slow cold only
      - missed
 
-Every row ran at every corner. The one miss is clki_g1a_tau at ss_cold_3v0,
-and the figures in parentheses, which no row judges, show that G1a falls
-short of 6 buffer time constants at every crossing when the time constant is
-scaled with the buffer's own gain-bandwidth there, by most at ff_hot_3v0
-(about 4.4). It is listed as crossings_clkgeni_g1a and explained in
-doc/notes/crossings-g1a-tracking.md. beafil_clkgeni is not in the product, so
-no product cell was changed. Two observations that are not misses:
-
-- The product's FDNR buffers keep only 0.6 degrees of margin at ff_wcs_rc
-  (pm_fdnr2 55.6), measured with the loops bench's extra store, as for the
-  pending pm_fdnr2 row at ff_hot.
-- amp_loop took 29 minutes at ff_hot_3v0 against about a minute elsewhere,
-  because every point of its DC range sweep converged only by source
-  stepping.
+Every row ran at every corner. beafil_clkgeni misses three of its rows:
+clki_g1a_tau at ss_cold_3v0 (4.46 time constants of the present buffer's
+64 ns, listed as review:spec:clki_g1a_tau and crossings_clkgeni_g1a and
+explained in doc/notes/crossings-g1a-tracking.md), and at
+the slow-MOS bcs corners at 3.0 V its G1b and G2b fall to 23.6 ns at 85 C
+against 25 ns and its least non-overlap to 9.3 ns at 27 C and 8.1 ns at 85 C
+against 10 ns, because its steps are timed from the bias current into
+capacitors that shrink at the bcs corner (listed as crossings_clkgeni_bcs).
+beafil_clkgeni is not in the product, so no product cell was changed. The
+product's FDNR buffers keep only 0.6 degrees of margin at ff_wcs_rc
+(pm_fdnr2 55.6), measured with the loops bench's extra store, as for the
+pending pm_fdnr2 row at ff_hot; that is not a miss.

@@ -50,8 +50,9 @@ that the run reached the cap that keeps CI within its two hours, with the
 same result. The whole-circuit figures are read after the record's DC drift
 is taken out (doc/notes/response-drift.md). Since the CI run of 2a4f253 the
 product has changed in its sequencer (en powers down at once), its level
-shifter (the same devices, entered as a schematic) and its bias cell (one more
-output, for the new clock generator).
+shifter (the same devices, entered as a schematic), its bias cell (one more
+output, for the new clock generator) and its power-good cell (a divider of
+rhigh alone, af694cf).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
@@ -89,6 +90,18 @@ The two-island FDNR and its blocks, on their own benches (signoff/review.toml):
 | beafil_ampi sampled noise, phase 2 (arm 2) | about 30 uV | 55.0 | 47.4 | 62.1 | amp_loop, signoff sim of 0789899 |
 | beafil_clkgeni p1 / p2 | at least 0.7 us | 0.788 / 0.785 | 0.717 / 0.715 | 0.843 / 0.839 | clkgeni_run, signoff sim of b410958 |
 | beafil_clkgeni g1a | 6 buffer time constants at ss_cold | 0.267 us | 0.360 us (5.62 of 64 ns; missed) | 0.196 us | clkgeni_run, signoff sim of b410958; the ratio at ss_cold of fea1d7a |
+
+Power-good and one level shifter, on their own benches (signoff/review.toml):
+
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| vdd at which force falls, 1 V/ms ramp | at most 2.9 V | 2.34 | 2.79 | 1.81 | pwrgood_release, signoff sim of af694cf |
+| vdd at which force rises again as vdd falls | at least 1.6 V | 2.18 | 2.61 | 1.67 | pwrgood_release, signoff sim of af694cf |
+| supply current with vddd at 0 | at most 1 uA | 0.61 | 0.47 | 0.83 | supply_order_blocks, signoff sim of af694cf |
+
+Over every crossing of tt, ss and ff MOS with typical, bcs and wcs passives
+at -40, 27 and 85 C, force falls between 1.81 and 2.79 V and is released with
+vdd held at 3.0 V (bench/pwrgood_grid.toml, `make crossings` of af694cf).
 
 Losses above 0.2 % are missed; their misses stand in signoff/pending. The
 fit figures before 859673e were read with integ() over the saved points, which
@@ -180,8 +193,9 @@ two-island FDNR arm and its ladder in the charge equations, `make synth-write` r
 the capacitor table and the netlists typed out from it, `make predistort` fits
 the FDNRs on transistors and predistorts for them, `make review` runs the
 whole-circuit review cases that are too long for CI, and `make crossings` runs
-each block's shortest bench at the crossing corners (about 50 minutes on two
-cores) and prints their table.
+each block's shortest bench at the seven crossing corners and power-good's
+release bench over every crossing of MOS, passive and temperature corners,
+then prints the blocks' table (27 and 14 minutes on five and seven cores).
 
 ## Tools
 
@@ -197,7 +211,7 @@ cores) and prints their table.
 | Folder | Contents |
 |---|---|
 | synth/ | charge equations, fit and predistortion; the phase-by-phase solver and the two-island arm (sc_phase.tcl, fdnr_arm.tcl, fdnr_ladder.tcl); beafil_caps.tcl and beafil_fdnr_measured.tcl are generated |
-| xschem/ | one schematic a leaf cell; the capacitor arrays of both FDNRs are typed out by gen_fdnr.tcl and gen_fdnri.tcl, and the product's beafil_amp, beafil_ampout, beafil_clkgen, beafil_pwrgood and beafil_phsel still by the scripts of gen/, which say so in the schematic |
+| xschem/ | one schematic a leaf cell; the capacitor arrays of both FDNRs are typed out by gen_fdnr.tcl and gen_fdnri.tcl, and the product's beafil_amp, beafil_ampout, beafil_clkgen and beafil_phsel still by the scripts of gen/, which say so in the schematic |
 | spice/ | beafil_ladder.spice (typed out by gen_ladder.tcl) and the top level beafil.spice |
 | rtl/ | beafil_seq, the sequencer |
 | bench/ | benches, their post-processing and the CI driver |

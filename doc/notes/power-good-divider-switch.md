@@ -27,7 +27,8 @@ turn a clean run into a stop.
 
 ## Fix
 
-Not yet. The product keeps the generated power-good cell until the level
-shifter and the clock cells are sized so that the models survive their edges.
-The divider switch and the schematic entry of power-good wait for that, and
-pg_idd_vddd_off stays pending.
+The switch was not kept. The divider is now 9.98 MOhm of rhigh, with which
+power-good and one level shifter draw 0.83 uA at ff_hot with vddd at 0, and
+the cell is entered as a schematic with wires
+(doc/notes/power-good-release-corners.md). The stops at the bias enable are
+still open there.
