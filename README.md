@@ -56,14 +56,14 @@ rhigh alone, af694cf).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| main_pass | 2 kHz gain error | at most 0.3 dB | 0.238 (met; -6.308 dB) |  |  | response, CI run of b624b39 |
+| main_pass | 2 kHz gain error | at most 0.3 dB | 0.239 (met; -6.308 dB) |  |  | response, CI run of 1eff353 |
 | gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
 | main_stop | attenuation at 32 kHz | at least 50 dB | 52.1 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
 | stop_40k | attenuation at 40 kHz | at least 50 dB | 52.17 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
 | stop_100k | attenuation at 100 kHz | at least 50 dB | 51.44 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
-| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | 4 samples stop, the fifth rails (68.9 dB; missed) |  |  | response, CI run of b624b39 |
-| idd | supply current | at most 400 uA | 194.7 |  |  | response, CI run of b624b39 |
-| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | -49.6 (missed) | stops at 1.9 us | stops at 17 us | thd, CI run of b624b39 |
+| gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | the 5 samples stop at 17 us |  |  | response, CI run of 1eff353 |
+| idd | supply current | at most 400 uA | 194.5 |  |  | response, CI run of 1eff353 |
+| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | stops at 17 us (-49.6 and missed in the CI run of b624b39) | not finished in 70 min | stops at 17 us | thd, CI run of 1eff353 |
 | pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of b624b39 |
 | pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of b624b39 |
 | pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of b624b39 |
@@ -155,9 +155,10 @@ whole-circuit runs stop or run out of time at ss_cold, ff_hot and in the mismatc
 short, the FDNRs' hold-node noise holds the dynamic range near 45 dB, and a
 whole-circuit run takes about 50 minutes at tt (doc/notes/whole-circuit-runtime.md).
 CI took 76 minutes on 8 cores (CI run of b624b39, most of it the whole-circuit
-response run at ss_cold up to its 70-minute cap) and 77 minutes in the CI run
-of 5b048a6, with the same whole-circuit figures; a 2-core machine would not
-finish it within 120 minutes.
+response run at ss_cold up to its 70-minute cap), 77 minutes in the CI run
+of 5b048a6 and 95 minutes in the CI run of 1eff353, with one more
+whole-circuit run of ours on the machine for its first 70 minutes; a 2-core
+machine would not finish it within 120 minutes.
 The rows that are not met, and every part not built yet, are listed in
 signoff/pending with their reasons and best figures.
 

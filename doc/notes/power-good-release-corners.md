@@ -82,3 +82,10 @@ that ran through, is net4 inside beafil_bias, between the first two PMOS of
 the start-up stack, at 2e11 V/s: each of those PMOS has 7.5 um2 of gate on
 enb, and the node has only their junctions. That is the site of the ff_hot
 stops in doc/notes/level-shifter-wire-load.md, and it is not changed here.
+
+In the CI run of 1eff353 the response at tt ran through as above, but the thd
+run at tt stopped at 17.005 us with force as the node in trouble, and all
+five mismatch samples of the response stopped there too (the fifth had run
+through before). force has only the level shifters' gates on it, because the
+top level carries no wire estimate on force or rstn (listed as
+top_level_wire_estimates).
