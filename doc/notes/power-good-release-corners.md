@@ -57,6 +57,12 @@ at 1.2 V it does not start there (bias_start at ss_cold_3v0 with vdd at 1.2 and
 1.4 V, signoff sim of af694cf). The level shifter follows its input down to
 0.7 V with ss MOS at -40 C (a block run with vdd ramped slowly).
 
+A copy of the response deck at ss MOS, -40 C, 3.0 V and bcs passives (vddd
+1.08 V), run to 52 us with the cell of af694cf, now leaves power-down: force
+falls at 8.27 us, rstn rises at 8.28 us, the bias enable rises at 17.006 us
+and p1 runs from 49.03 us, reaching 3.02 V. The precharge release, near
+57 us, lies beyond that record.
+
 ## The whole circuit with the first version
 
 In the first version R1 was one rhigh of 7.32 MOhm (2476 um). The response
