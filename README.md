@@ -63,7 +63,7 @@ rhigh alone, af694cf).
 | stop_100k | attenuation at 100 kHz | at least 50 dB | 51.44 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
 | gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | the 5 samples stop at 17 us |  |  | response, CI run of 1eff353 |
 | idd | supply current | at most 400 uA | 194.5 |  |  | response, CI run of 1eff353 |
-| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | stops at 17 us (-49.6 and missed in the CI run of b624b39) | not finished in 70 min | stops at 17 us | thd, CI run of 1eff353 |
+| thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | stops at 17 us (-49.6 and missed in the CI run of b624b39) | not finished in 60 min | stops at 17 us | thd, CI run of 1eff353 |
 | pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of b624b39 |
 | pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of b624b39 |
 | pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of b624b39 |
