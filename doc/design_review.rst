@@ -375,6 +375,12 @@ transistor-level filter. Its findings and where each stands:
      - pwrgood_release (pg_release, pg_force_held); bench/pwrgood_grid.toml
      - divider of rhigh alone; release 1.81 to 2.79 V over every crossing
        (doc/notes/power-good-release-corners.md)
+   * - R-17
+     - Results read gain_18k at ff_hot as unmeasured, and pm_fdnr2/4 without
+       their bench load.
+     - README results table; pending list
+     - gain_18k missed at ff_hot; pm_fdnr2/4 named as taken with both stores
+       as load
 
 Third round: the offset state reached in precharge
 --------------------------------------------------

@@ -57,15 +57,15 @@ rhigh alone, af694cf).
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | main_pass | 2 kHz gain error | at most 0.3 dB | 0.239 (met; -6.308 dB) |  |  | response, CI run of 1eff353 |
-| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
+| gain_18k | 18 kHz gain error | at most 0.3 dB | 0.257 | not finished in 70 min | missed | response, CI run of b624b39 |
 | main_stop | attenuation at 32 kHz | at least 50 dB | 52.1 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
 | stop_40k | attenuation at 40 kHz | at least 50 dB | 52.17 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
 | stop_100k | attenuation at 100 kHz | at least 50 dB | 51.44 | not finished in 70 min | stops at 17 us | response, CI run of b624b39 |
 | gain_18k_mismatch | 18 kHz gain error, 5 samples | at most 0.3 dB | the 5 samples stop at 17 us |  |  | response, CI run of 1eff353 |
 | idd | supply current | at most 400 uA | 194.5 |  |  | response, CI run of 1eff353 |
 | thd | THD, 1.0 Vpp at 4 kHz | at most -60 dBc | stops at 17 us (-49.6 and missed in the CI run of b624b39) | not finished in 60 min | stops at 17 us | thd, CI run of 1eff353 |
-| pm_fdnr2 | phase margin | at least 55 deg | 57.2 | 69.7 | 50.5 (missed) | loops, CI run of b624b39 |
-| pm_fdnr4 | phase margin | at least 55 deg | 59.2 | 71.8 | 52.5 (missed) | loops, CI run of b624b39 |
+| pm_fdnr2 | phase margin, both stores on the buffer output (a heavier load than the circuit's) | at least 55 deg | 57.2 | 69.7 | 50.5 (missed with both stores as load) | loops, CI run of b624b39 |
+| pm_fdnr4 | phase margin, both stores on the buffer output (a heavier load than the circuit's) | at least 55 deg | 59.2 | 71.8 | 52.5 (missed with both stores as load) | loops, CI run of b624b39 |
 | pm_out | phase margin | at least 55 deg | 83.6 | 85.2 | 82.4 | loops, CI run of b624b39 |
 | (DR-8) | buffer DC gain, FDNR / output | 70 dB wanted | 86.7 / 87.8 | 86.3 / 87.6 | 86.3 / 87.3 | loops, CI run of 2a4f253 |
 | startup | bias start-up | at most 20 us | 1.14 | 1.17 | 1.12 | bias_start, CI run of b624b39 |
